@@ -1,0 +1,48 @@
+* Licta drift bench: leg current from -40 to 125 C against 27 C
+
+.include $ROOT/spice/licta.spice
+.include $ROOT/benches/fixture.spice
+
+Vdd   vdd 0 {vdd}
+Ven   drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
+Xbias vdd 0 drive ready iout0 iout1 iout2 iout3 licta_loaded
+
+.control
+save i(v.xbias.xload0.vsense) i(v.xbias.xload1.vsense) i(v.xbias.xload2.vsense) i(v.xbias.xload3.vsense)
+let temps = vector(8)
+let temps[0] = 27
+let temps[1] = -40
+let temps[2] = -15
+let temps[3] = 10
+let temps[4] = 50
+let temps[5] = 75
+let temps[6] = 100
+let temps[7] = 125
+let current = vector(8)
+let index = 0
+while index < 8
+  let celsius = temps[index]
+  option temp = $&celsius
+  tran 2n 6u
+  meas tran leg0 avg i(v.xbias.xload0.vsense) from=5.4u to=5.9u
+  meas tran leg1 avg i(v.xbias.xload1.vsense) from=5.4u to=5.9u
+  meas tran leg2 avg i(v.xbias.xload2.vsense) from=5.4u to=5.9u
+  meas tran leg3 avg i(v.xbias.xload3.vsense) from=5.4u to=5.9u
+  let current[index] = (leg0 + leg1 + leg2 + leg3) / 4
+  destroy all
+  let index = index + 1
+end
+
+* largest deviation from the 27 C value, either sign
+let deviation = 100 * abs(current / current[0] - 1)
+let drift_pct = vecmax(deviation)
+let ileg_cold_ua = current[1] * 1e6
+let ileg_room_ua = current[0] * 1e6
+let ileg_hot_ua  = current[7] * 1e6
+echo "ileg_cold_ua = $&ileg_cold_ua"
+echo "ileg_room_ua = $&ileg_room_ua"
+echo "ileg_hot_ua = $&ileg_hot_ua"
+echo "drift_pct = $&drift_pct"
+.endc
+
+.end

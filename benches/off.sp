@@ -1,0 +1,16 @@
+* Licta off bench: supply current with enable low, after an enable cycle
+
+.include $ROOT/spice/licta.spice
+.include $ROOT/benches/fixture.spice
+
+Vdd   vdd 0 {vdd}
+Ven   drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
+Xbias vdd 0 drive ready iout0 iout1 iout2 iout3 licta_loaded
+
+* taken well after the disable edge, once Ck, Cd and the legs have discharged
+.tran 2n 40u
+.save i(vdd)
+.meas tran supply avg i(vdd) from=30u to=40u
+.meas tran idd_off_na param='-supply * 1e9'
+
+.end

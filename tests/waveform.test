@@ -1,0 +1,135 @@
+# ==========================================================================
+# waveform.test     Enable-edge figures on tables with known answers
+# ==========================================================================
+
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl waveform.tcl]
+set cases [file join $root tests cases]
+
+# piecewise-linear signals on one shared time grid
+proc pwl_sample {points t} {
+    set t0 [lindex $points 0]
+    set y0 [lindex $points 1]
+    if {$t <= $t0} { return $y0 }
+    foreach {t1 y1} [lrange $points 2 end] {
+        if {$t <= $t1} {
+            return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set y0 $y1
+    }
+    return $y0
+}
+
+proc pwl_table {signals} {
+    set grid {}
+    foreach {name points} $signals {
+        foreach {t y} $points { lappend grid $t }
+    }
+    set grid [lsort -real -unique $grid]
+    set table [dict create time $grid]
+    foreach {name points} $signals {
+        set column {}
+        foreach t $grid { lappend column [pwl_sample $points $t] }
+        dict set table $name $column
+    }
+    return $table
+}
+
+# one enable cycle: rise at 1.0005 us, fall at 6.0005 us
+set drive {0 0 1.0e-6 0 1.001e-6 3.3 6.0e-6 3.3 6.001e-6 0 20e-6 0}
+set ready {0 0 1.5e-6 0 1.502e-6 3.3 6.001e-6 3.3 6.003e-6 0 20e-6 0}
+# overshoot to 10.8 uA: 5% band left at 1.24 us, 1% band at 1.29333 us;
+# after the disable edge the leg leaves 5% at 6.0025 us
+set slow {0 0 1.001e-6 0 1.2e-6 10.8e-6 1.3e-6 10.05e-6 1.4e-6 10e-6 6.002e-6 10e-6 6.012e-6 0 20e-6 0}
+set fast {0 0 1.001e-6 0 1.1e-6 10e-6 6.002e-6 10e-6 6.012e-6 0 20e-6 0}
+
+test wave-1.1 {known settle, ready and guard on one cycle} -body {
+    set table [pwl_table [list drive $drive ready $ready leg0 $slow leg1 $fast]]
+    set f [::licta::wave::ready_figures $table {leg0 leg1}]
+    format "%.4f %.4f %.3f %d" [dict get $f settle_us] [dict get $f ready_us] \
+        [dict get $f ready_guard_ns] [dict get $f cycles]
+} -result {0.2928 0.5005 0.500 1}
+
+test wave-1.2 {worst leg is found in either order} -body {
+    set table [pwl_table [list drive $drive ready $ready leg0 $slow leg1 $fast]]
+    set a [dict get [::licta::wave::ready_figures $table {leg0 leg1}] settle_us]
+    set b [dict get [::licta::wave::ready_figures $table {leg1 leg0}] settle_us]
+    format "%.4f %.4f" $a $b
+} -result {0.2928 0.2928}
+
+test wave-1.3 {ready before the legs settle gives a negative guard} -body {
+    set early {0 0 1.1e-6 0 1.102e-6 3.3 6.001e-6 3.3 6.003e-6 0 20e-6 0}
+    set table [pwl_table [list drive $drive ready $early leg0 $slow leg1 $fast]]
+    # rising guard is 1.101 us - 1.24 us
+    format "%.1f" [dict get [::licta::wave::ready_figures $table {leg0 leg1}] ready_guard_ns]
+} -result {-139.0}
+
+test wave-1.4 {ready falling late on the disable edge is caught} -body {
+    set late {0 0 1.5e-6 0 1.502e-6 3.3 6.004e-6 3.3 6.006e-6 0 20e-6 0}
+    set table [pwl_table [list drive $drive ready $late leg0 $slow leg1 $fast]]
+    # ready low at 6.005 us, leg out of 5% at 6.0025 us
+    format "%.2f" [dict get [::licta::wave::ready_figures $table {leg0 leg1}] ready_guard_ns]
+} -result {-2.50}
+
+test wave-1.5 {worst cycle is found whichever cycle holds it} -body {
+    set period 50e-6
+    proc shifted {points offset} {
+        set out {}
+        foreach {t y} $points { lappend out [expr {$t + $offset}] $y }
+        return $out
+    }
+    proc two_cycles {first second} {
+        set out $first
+        foreach {t y} [shifted $second 50e-6] { if {$t > 20e-6} { lappend out $t $y } }
+        return $out
+    }
+    set d [two_cycles $drive $drive]
+    set r [two_cycles $ready $ready]
+    set one [pwl_table [list drive $d ready $r leg0 [two_cycles $slow $fast]]]
+    set two [pwl_table [list drive $d ready $r leg0 [two_cycles $fast $slow]]]
+    set a [::licta::wave::ready_figures $one {leg0}]
+    set b [::licta::wave::ready_figures $two {leg0}]
+    format "%.4f %.4f %d %d" [dict get $a settle_us] [dict get $b settle_us] \
+        [dict get $a cycles] [dict get $b cycles]
+} -result {0.2928 0.2928 2 2}
+
+test wave-1.6 {a leg with no current fails} -body {
+    set table [pwl_table [list drive $drive ready $ready leg0 {0 0 20e-6 0}]]
+    ::licta::wave::ready_figures $table {leg0}
+} -returnCodes error -match glob -result {*carries no current*}
+
+test wave-1.7 {ready that never rises fails} -body {
+    set table [pwl_table [list drive $drive ready {0 0 20e-6 0} leg0 $slow]]
+    ::licta::wave::ready_figures $table {leg0}
+} -returnCodes error -match glob -result {ready never rises*}
+
+test wave-2.1 {a wrdata table is read by column} -body {
+    set table [::licta::wave::read_table [file join $cases wrdata_good.txt] {drive leg0}]
+    set out {}
+    foreach t [dict get $table time] y [dict get $table leg0] {
+        lappend out [format "%.3g %.3g" $t $y]
+    }
+    set out
+} -result {{0 0} {1e-06 5e-06} {2e-06 1e-05}}
+
+test wave-2.2 {a missing table fails} -body {
+    ::licta::wave::read_table [file join $cases no_such_table.txt] {drive}
+} -returnCodes error -match glob -result {*is missing}
+
+test wave-2.3 {a field that is no number fails} -body {
+    ::licta::wave::read_table [file join $cases wrdata_garbled.txt] {drive leg0}
+} -returnCodes error -match glob -result {*is not a number}
+
+test wave-2.4 {a short line fails} -body {
+    ::licta::wave::read_table [file join $cases wrdata_short.txt] {drive leg0}
+} -returnCodes error -match glob -result {*fields, expected 4}
+
+test wave-2.5 {an empty table fails} -body {
+    ::licta::wave::read_table [file join $cases wrdata_empty.txt] {drive leg0}
+} -returnCodes error -match glob -result {*holds no waveform}
+
+cleanupTests
