@@ -10,7 +10,7 @@
 * the top level's wiring, with pg and ng brought out
 .subckt licta_nodes vdd vss en pg ng iout0 iout1 iout2 iout3
 Xpdn    vdd vss en en_b en_i off off_b pg ng       licta_pdn
-Xcore   vdd vss pg ng                              licta_core
+Xcore   vdd vss pg ng off                          licta_core
 Xstart  vdd vss pg ng off started                  licta_startup
 Xmirror vdd vss pg off off_b iout0 iout1 iout2 iout3 licta_mirror
 Xready  vdd vss pg en_b en_i off started ready     licta_ready

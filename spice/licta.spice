@@ -6,7 +6,7 @@
 
 * leaf cells
 Xpdn    vdd vss en en_b en_i off off_b pg ng       licta_pdn
-Xcore   vdd vss pg ng                              licta_core
+Xcore   vdd vss pg ng off                          licta_core
 Xstart  vdd vss pg ng off started                  licta_startup
 Xmirror vdd vss pg off off_b iout0 iout1 iout2 iout3 licta_mirror
 Xready  vdd vss pg en_b en_i off started ready     licta_ready
@@ -19,5 +19,9 @@ XCeni   en_i    vss cparasitic C=20f
 XCoff   off     vss cparasitic C=20f
 XCoffb  off_b   vss cparasitic C=20f
 XCstart started vss cparasitic C=20f
+
+* pin wires; an en pin with nothing but a gate on it stalled the solver
+XCen    en      vss cparasitic C=20f
+XCready ready   vss cparasitic C=20f
 
 .ends licta

@@ -16,6 +16,8 @@ C {opin.sym} -480 -360 0 0 {name=p3
 lab=pg}
 C {opin.sym} -480 -330 0 0 {name=p4
 lab=ng}
+C {ipin.sym} -480 -300 0 0 {name=p5
+lab=off}
 T {PMOS mirror, legs 1:1} -120 -420 0 0 0.45 0.45 {layer=11}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=P1
 l=4u
@@ -92,7 +94,8 @@ T {VBE source} -120 80 0 0 0.45 0.45 {layer=11}
 C {sg13g2_pr/npn13G2.sym} 0 170 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
-Nx=1}
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 N 20 140 20 120 {lab=qb}
 C {lab_pin.sym} 20 120 0 1 {name=l17 sig_type=std_logic lab=qb}
 N -20 170 -40 170 {lab=qb}
@@ -103,6 +106,9 @@ N 20 170 110 170 {lab=vss}
 C {lab_pin.sym} 110 170 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {diode connected
 one emitter ample at 10 uA} 170 150 0 0 0.3 0.3 {layer=4}
+T {Self-heating is off (selft=0). At 7 uW the kit's
+thermal resistance gives 0.08 K, and its thermal node
+stalls the solver while Q1 carries no current.} -120 250 0 0 0.3 0.3 {layer=8}
 T {R1 string, 72.5 kohm at 27 C} 460 80 0 0 0.45 0.45 {layer=11}
 C {sg13g2_pr/rhigh.sym} 500 170 0 0 {name=RH1
 w=1e-6
@@ -254,3 +260,22 @@ I(T) = VBE(T) / R1(T), solved with VBE moving by VT ln(I).
 An rhigh share of 0.78 gives the least worst deviation from 27 C over
 -40 to 125 C (1.8 %). A share of 0.70 gives 3.6 % and 0.85 gives 2.8 %.
 This string has 56.8 of 72.5 kohm in rhigh (0.784).} -120 440 0 0 0.3 0.3 {layer=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 170 0 0 {name=Nq
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+N -280 140 -280 120 {lab=qb}
+C {lab_pin.sym} -280 120 0 1 {name=l40 sig_type=std_logic lab=qb}
+N -320 170 -340 170 {lab=off}
+C {lab_pin.sym} -340 170 0 0 {name=l41 sig_type=std_logic lab=off}
+N -280 200 -280 220 {lab=vss}
+C {lab_pin.sym} -280 220 0 1 {name=l42 sig_type=std_logic lab=vss}
+N -280 170 -250 170 {lab=vss}
+C {lab_pin.sym} -250 170 0 1 {name=l43 sig_type=std_logic lab=vss}
+T {qb reset} -420 100 0 0 0.3 0.3 {layer=4}
+T {Holds qb at vss in power-down. Without it the ng
+clamp drags qb to -0.24 V through N1's gate, which
+reverse-biases Q1 and leaves a different start each cycle.} -560 260 0 0 0.3 0.3 {layer=8}
