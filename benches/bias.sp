@@ -20,21 +20,14 @@ meas tran supply avg i(vdd) from=5.4u to=5.9u
 meas tran supply_v avg v(vdd) from=5.4u to=5.9u
 meas tran node_x0 avg v(xbias.xdut.xmirror.x0) from=5.4u to=5.9u
 
-let legs    = vector(4)
-let legs[0] = leg0
-let legs[1] = leg1
-let legs[2] = leg2
-let legs[3] = leg3
-let ileg_ua     = mean(legs) * 1e6
-let ileg_lo_ua  = vecmin(legs) * 1e6
-let ileg_hi_ua  = vecmax(legs) * 1e6
-let idd_core_ua = (-supply - leg0 - leg1 - leg2 - leg3) * 1e6
-let vds_leg_v   = supply_v - node_x0
-echo "ileg_ua = $&ileg_ua"
-echo "ileg_lo_ua = $&ileg_lo_ua"
-echo "ileg_hi_ua = $&ileg_hi_ua"
-echo "idd_core_ua = $&idd_core_ua"
-echo "vds_leg_v = $&vds_leg_v"
+* table for the post script, which forms the figures
+echo "leg0 $&leg0" > bias.txt
+echo "leg1 $&leg1" >> bias.txt
+echo "leg2 $&leg2" >> bias.txt
+echo "leg3 $&leg3" >> bias.txt
+echo "supply $&supply" >> bias.txt
+echo "supply_v $&supply_v" >> bias.txt
+echo "node_x0 $&node_x0" >> bias.txt
 .endc
 
 .end

@@ -18,7 +18,6 @@ let temps[4] = 50
 let temps[5] = 75
 let temps[6] = 100
 let temps[7] = 125
-let current = vector(8)
 let index = 0
 while index < 8
   let celsius = temps[index]
@@ -28,21 +27,16 @@ while index < 8
   meas tran leg1 avg i(v.xbias.xload1.vsense) from=5.4u to=5.9u
   meas tran leg2 avg i(v.xbias.xload2.vsense) from=5.4u to=5.9u
   meas tran leg3 avg i(v.xbias.xload3.vsense) from=5.4u to=5.9u
-  let current[index] = (leg0 + leg1 + leg2 + leg3) / 4
+  let current = (leg0 + leg1 + leg2 + leg3) / 4
+  if index eq 0
+    echo "$&celsius $&current" > drift.txt
+  else
+    echo "$&celsius $&current" >> drift.txt
+  end
   destroy all
   let index = index + 1
 end
 
-* largest deviation from the 27 C value, either sign
-let deviation = 100 * abs(current / current[0] - 1)
-let drift_pct = vecmax(deviation)
-let ileg_cold_ua = current[1] * 1e6
-let ileg_room_ua = current[0] * 1e6
-let ileg_hot_ua  = current[7] * 1e6
-echo "ileg_cold_ua = $&ileg_cold_ua"
-echo "ileg_room_ua = $&ileg_room_ua"
-echo "ileg_hot_ua = $&ileg_hot_ua"
-echo "drift_pct = $&drift_pct"
 .endc
 
 .end

@@ -38,32 +38,20 @@ Xo3 o3 0 leg_load
 Iopen 0 ng_open dc 0 ac 1
 Cground pg_open vdd 1
 
-* steer Newton to the running point; the printed leg current shows it got there
+* steer Newton to the running point; the post script refuses a point at zero current
 .nodeset v(pg_closed)={vdd-1.2} v(ng_closed)=2.0 v(pg_open)={vdd-1.2} v(ng_open)=2.0
 .nodeset v(xclosed.xstart.k)={vdd} v(xopen.xstart.k)={vdd}
 
 .control
 op
-let ileg_closed_ua = i(v.xc0.vsense) * 1e6
-let ileg_open_ua = i(v.xo0.vsense) * 1e6
-echo "ileg_ua = $&ileg_closed_ua"
-echo "ileg_open_ua = $&ileg_open_ua"
-let running = (ileg_closed_ua gt 5) and (ileg_open_ua gt 5)
-set running = $&running
-set ileg = $&ileg_closed_ua
+let ileg_closed = i(v.xc0.vsense)
+let ileg_open = i(v.xo0.vsense)
+echo "ileg_closed $&ileg_closed" > loop.txt
+echo "ileg_open $&ileg_open" >> loop.txt
 ac dec 20 1k 10g
 let gain = 1 - v(ng_open) / v(ng_closed)
 let magnitude = abs(gain)
-let loop_peak = vecmax(magnitude)
-let low_gain = magnitude[0]
-echo "loop_gain_low = $&low_gain"
-
-* a point at zero current has no loop to speak of: leave the figure out
-if $running
-  echo "loop_gain_peak = $&loop_peak"
-else
-  echo "operating point off: leg current $ileg uA"
-end
+wrdata loop_gain.txt magnitude
 .endc
 
 .end

@@ -2,6 +2,8 @@
 # waveform.tcl      Enable-edge figures from ngspice wrdata tables
 # ==========================================================================
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval ::licta::wave {
     namespace export read_table edges settle_time ready_figures
 }
@@ -12,32 +14,21 @@ namespace eval ::licta::wave {
 
 # wrdata writes "t v1 t v2 ..." per line; every pair must share its time
 proc ::licta::wave::read_table {path names} {
-    if {![file readable $path]} {
-        error "waveform table $path is missing"
-    }
     set columns [llength $names]
     set time {}
     foreach name $names { set data($name) {} }
-    set fh [open $path r]
-    set number 0
-    while {[gets $fh line] >= 0} {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} { continue }
-        set fields [regexp -all -inline {\S+} $line]
+    foreach row [::licta::table::rows $path "waveform table"] {
+        lassign $row number fields
         if {[llength $fields] != 2 * $columns} {
-            close $fh
             error "$path line $number: [llength $fields] fields, expected [expr {2 * $columns}]"
         }
         foreach field $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
-                close $fh
+            if {![::licta::table::is_number $field]} {
                 error "$path line $number: '$field' is not a number"
             }
         }
         set t [lindex $fields 0]
         if {[llength $time] && $t < [lindex $time end]} {
-            close $fh
             error "$path line $number: time runs backwards"
         }
         lappend time $t
@@ -47,7 +38,6 @@ proc ::licta::wave::read_table {path names} {
             incr index 2
         }
     }
-    close $fh
     if {[llength $time] < 2} {
         error "$path holds no waveform"
     }

@@ -80,7 +80,11 @@ Two commands cover normal use.
 | `make test` | CI's test: the netlists, the Tcl tests and `signoff run signoff/licta.toml`, with the pending list printed when the verdict is open |
 
 One bench at one corner runs as `signoff sim signoff/licta.toml BENCH --corner tt`.
-The benches are bias, drift, enable, ramp, mismatch, off and loop.
+The benches are bias, drift, enable, ramp, mismatch, off and loop. Each deck
+averages its currents with ngspice and writes a table, and the Tcl scripts in
+tcl/ form the figures from it (worst leg, worst temperature, settling, ready
+and guard over every enable cycle, peak loop gain). Those scripts are tested
+by `tclsh tests/all.tcl` on tables with known answers in tests/cases.
 
 ## 4 Tools
 
