@@ -102,4 +102,4 @@ Licta needs the tools below, all found on PATH, and the IHP SG13G2 kit in
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off.
 .ci/run installs what a fresh machine lacks and runs `make test`. The whole
-run took about 100 s on 8 cores.
+run took 72 s on 8 cores in a clean clone with an empty HOME.
