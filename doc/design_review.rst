@@ -112,5 +112,5 @@ The reviewers also noted the items below, which are not faults.
    * - The hand estimate's core terms move every leg together
      - To be set against one leg's spread when the Tcl estimate is built.
    * - About 84 runs, 10 minutes on 8 cores
-     - A whole ``signoff run`` takes about 90 s on 8 cores. The 1 ms ramp
+     - A whole ``signoff run`` took 72 to 86 s on 8 cores. The 1 ms ramp
        runs with its largest step set by the ramp.
