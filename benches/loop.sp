@@ -7,15 +7,23 @@
 
 .include $ROOT/benches/fixture.spice
 
-* the top level's wiring, with pg and ng brought out
+* the top level's wiring and loads, with pg and ng brought out
 .subckt licta_nodes vdd vss en pg ng iout0 iout1 iout2 iout3
 Xpdn    vdd vss en en_b en_i off off_b pg ng       licta_pdn
 Xcore   vdd vss pg ng off                          licta_core
 Xstart  vdd vss pg ng off started                  licta_startup
 Xmirror vdd vss pg off off_b iout0 iout1 iout2 iout3 licta_mirror
 Xready  vdd vss pg en_b en_i off started ready     licta_ready
-XCpg    pg vss cparasitic C=50f
-XCng    ng vss cparasitic C=50f
+XCpg    pg      vss cparasitic C=50f
+XCng    ng      vss cparasitic C=50f
+XCenb   en_b    vss cparasitic C=20f
+XCeni   en_i    vss cparasitic C=20f
+XCoff   off     vss cparasitic C=20f
+XCoffb  off_b   vss cparasitic C=20f
+XCstart started vss cparasitic C=20f
+XCen    en      vss cparasitic C=20f
+XCready ready   vss cparasitic C=20f
+Xload   ready vdd vss ready_load
 .ends licta_nodes
 
 Vdd vdd 0 {vdd}

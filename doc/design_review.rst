@@ -107,7 +107,7 @@ The reviewers also noted the items below, which are not faults.
        worst drift is at 78% rhigh by resistance. R1 is 78.4% rhigh
        (56.8 of 72.5 kohm), and drift_typ is 2.2% at tt.
    * - Leg-pair mismatch about 1.5% for 3 sigma
-     - The fixed-seed Monte Carlo gives 1.1% for 3 sigma of the first
+     - The fixed-seed Monte Carlo gives 1.25% for 3 sigma of the first
        against the last leg (40 samples, tt).
    * - The hand estimate's core terms move every leg together
      - To be set against one leg's spread when the Tcl estimate is built.

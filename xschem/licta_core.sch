@@ -275,7 +275,8 @@ N -280 200 -280 220 {lab=vss}
 C {lab_pin.sym} -280 220 0 1 {name=l42 sig_type=std_logic lab=vss}
 N -280 170 -250 170 {lab=vss}
 C {lab_pin.sym} -250 170 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {qb reset} -420 100 0 0 0.3 0.3 {layer=4}
+T {qb reset, rated length
+only discharges qb} -420 90 0 0 0.3 0.3 {layer=4}
 T {Holds qb at vss in power-down. Without it the ng
 clamp drags qb to -0.24 V through N1's gate, which
 reverse-biases Q1 and leaves a different start each cycle.} -560 260 0 0 0.3 0.3 {layer=8}
