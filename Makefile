@@ -4,7 +4,7 @@
 
 SHELL   := bash
 CELLS   := licta_core licta_startup licta_pdn licta_mirror licta_ready
-NETLIST := $(CELLS:%=build/netlist/%.spice)
+NETLIST := $(CELLS:%=build/netlist/%.spice) build/netlist/licta.spice
 CONFIG  := signoff/licta.toml
 XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
@@ -19,6 +19,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/netlist build/home/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the top level with every leaf, for the command benches and LVS
+build/netlist/licta.spice: $(CELLS:%=build/netlist/%.spice) spice/licta.spice
+	cat $^ > $@
 
 bias: netlist
 	signoff sim $(CONFIG) bias --corner tt

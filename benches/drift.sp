@@ -3,12 +3,14 @@
 .include $ROOT/spice/licta.spice
 .include $ROOT/benches/fixture.spice
 
-Vdd   vdd 0 {vdd}
-Ven   drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
-Xbias vdd 0 drive ready iout0 iout1 iout2 iout3 licta_loaded
+Vdd     vdd   0 {vdd}
+Ven     drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
+Rsource drive en 1k
+Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 licta
+.include $ROOT/benches/loads.spice
 
 .control
-save i(v.xbias.xload0.vsense) i(v.xbias.xload1.vsense) i(v.xbias.xload2.vsense) i(v.xbias.xload3.vsense)
+save i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense)
 let temps = vector(8)
 let temps[0] = 27
 let temps[1] = -40
@@ -23,10 +25,10 @@ while index < 8
   let celsius = temps[index]
   option temp = $&celsius
   tran 2n 6u
-  meas tran leg0 avg i(v.xbias.xload0.vsense) from=5.4u to=5.9u
-  meas tran leg1 avg i(v.xbias.xload1.vsense) from=5.4u to=5.9u
-  meas tran leg2 avg i(v.xbias.xload2.vsense) from=5.4u to=5.9u
-  meas tran leg3 avg i(v.xbias.xload3.vsense) from=5.4u to=5.9u
+  meas tran leg0 avg i(v.xload0.vsense) from=5.4u to=5.9u
+  meas tran leg1 avg i(v.xload1.vsense) from=5.4u to=5.9u
+  meas tran leg2 avg i(v.xload2.vsense) from=5.4u to=5.9u
+  meas tran leg3 avg i(v.xload3.vsense) from=5.4u to=5.9u
   let current = (leg0 + leg1 + leg2 + leg3) / 4
   if index eq 0
     echo "$&celsius $&current" > drift.txt

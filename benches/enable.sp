@@ -3,16 +3,18 @@
 .include $ROOT/spice/licta.spice
 .include $ROOT/benches/fixture.spice
 
-Vdd   vdd 0 {vdd}
-Ven   drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
-Xbias vdd 0 drive ready iout0 iout1 iout2 iout3 licta_loaded
+Vdd     vdd   0 {vdd}
+Ven     drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
+Rsource drive en 1k
+Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 licta
+.include $ROOT/benches/loads.spice
 
 .control
-save v(drive) v(ready) i(v.xbias.xload0.vsense) i(v.xbias.xload1.vsense) i(v.xbias.xload2.vsense) i(v.xbias.xload3.vsense)
+save v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense)
 tran 1n 200u 0 10n
 
 * table for the post script, columns drive ready leg0 to leg3
-wrdata enable.txt v(drive) v(ready) i(v.xbias.xload0.vsense) i(v.xbias.xload1.vsense) i(v.xbias.xload2.vsense) i(v.xbias.xload3.vsense)
+wrdata enable.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense)
 .endc
 
 .end

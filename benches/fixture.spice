@@ -1,5 +1,5 @@
 * ==========================================================================
-* fixture.spice     Monitor-input loads for the Licta benches
+* fixture.spice     Monitor-input and ready loads for the Licta benches
 * ==========================================================================
 
 * leg load: sensed at the pin, ahead of the wire load
@@ -15,14 +15,3 @@ XMp out in vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMn out in vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 XCout out vss cparasitic C=50f
 .ends ready_load
-
-* Licta with its loads, en driven through 1 kohm
-.subckt licta_loaded vdd vss drive ready iout0 iout1 iout2 iout3
-Rsource drive en 1k
-Xdut vdd vss en ready iout0 iout1 iout2 iout3 licta
-Xload0 iout0 vss leg_load
-Xload1 iout1 vss leg_load
-Xload2 iout2 vss leg_load
-Xload3 iout3 vss leg_load
-Xready ready vdd vss ready_load
-.ends licta_loaded

@@ -3,9 +3,11 @@
 .include $ROOT/spice/licta.spice
 .include $ROOT/benches/fixture.spice
 
-Vdd   vdd 0 {vdd}
-Ven   drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
-Xbias vdd 0 drive ready iout0 iout1 iout2 iout3 licta_loaded
+Vdd     vdd   0 {vdd}
+Ven     drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
+Rsource drive en 1k
+Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 licta
+.include $ROOT/benches/loads.spice
 
 * taken well after the disable edge, once Ck, Cd and the legs have discharged
 .tran 2n 40u

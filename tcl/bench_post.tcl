@@ -1,5 +1,5 @@
 # ==========================================================================
-# bench_post.tcl    Figures of the bias, ramp, drift and loop benches
+# bench_post.tcl    Figures of the bias, ramp and drift benches
 # ==========================================================================
 
 source [file join [file dirname [info script]] figures.tcl]
@@ -22,18 +22,15 @@ if {[catch {
         }
         ramp {
             set figures [::licta::figures::legs $pairs]
-            set names {ileg_lo_ua}
+            set table [::licta::wave::read_table [file join $env(SIGNOFF_DIR) ramp_wave.txt] \
+                {supply ready leg0 leg1 leg2 leg3}]
+            set figures [dict merge $figures \
+                [::licta::wave::ramp_figures $table {leg0 leg1 leg2 leg3}]]
+            set names {ileg_lo_ua ready_guard_ns ready_supply_v legs_settled_us}
         }
         drift {
             set figures [::licta::figures::drift $pairs]
             set names {drift_pct drift_worst_c}
-        }
-        loop {
-            set gain [::licta::wave::read_table \
-                [file join $env(SIGNOFF_DIR) loop_gain.txt] {magnitude}]
-            set figures [::licta::figures::loop_peak $pairs \
-                [dict get $gain time] [dict get $gain magnitude]]
-            set names {ileg_ua loop_gain_peak loop_peak_hz}
         }
         default {
             error "no figures are defined for bench '$bench'"

@@ -107,3 +107,44 @@ proc ::licta::figures::loop_peak {pairs frequency magnitude} {
     return [dict create loop_gain_peak $peak loop_peak_hz $at \
                 ileg_ua [expr {1e6 * [dict get $pairs ileg_closed]}]]
 }
+
+# --------------------------------------------------------------------------
+# Leg pairs
+# --------------------------------------------------------------------------
+
+# difference of every pair of the four legs, in % of the nominal current
+proc ::licta::figures::leg_pairs {pairs nominal} {
+    set names {leg0 leg1 leg2 leg3}
+    require $pairs $names
+    if {$nominal <= 0} {
+        error "nominal current must be positive"
+    }
+    set deltas {}
+    set worst 0.0
+    foreach first [lrange $names 0 end-1] index {1 2 3} {
+        foreach second [lrange $names $index end] {
+            set delta [expr {100.0 * ([dict get $pairs $first] - [dict get $pairs $second]) / $nominal}]
+            lappend deltas $delta
+            if {abs($delta) > abs($worst)} { set worst $delta }
+        }
+    }
+    return [dict create deltas $deltas worst $worst]
+}
+
+# --------------------------------------------------------------------------
+# Operating point
+# --------------------------------------------------------------------------
+
+# leg mirror vds - vdsat, and the sink against the two copies' full current
+proc ::licta::figures::operating {pairs} {
+    require $pairs {vds vdsat leg0 sink}
+    set leg [expr {abs([dict get $pairs leg0])}]
+    if {$leg == 0} {
+        error "leg 0 carries no current"
+    }
+    set vds [dict get $pairs vds]
+    set vdsat [expr {abs([dict get $pairs vdsat])}]
+    return [dict create vds_leg_v $vds vdsat_leg_v $vdsat \
+                headroom_v [expr {$vds - $vdsat}] \
+                sink_copy_ratio [expr {abs([dict get $pairs sink]) / (2.0 * $leg)}]]
+}

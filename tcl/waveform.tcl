@@ -225,3 +225,52 @@ proc ::licta::wave::ready_figures {table legs {supply_name drive} {ready_name re
     return [dict create settle_us [expr {$settle * 1e6}] ready_us [expr {$ready_delay * 1e6}] \
                 ready_guard_ns [expr {$guard * 1e9}] cycles $cycles]
 }
+
+# --------------------------------------------------------------------------
+# Supply ramp figures
+# --------------------------------------------------------------------------
+
+# ready counts as high above half the supply once the supply can hold logic
+proc ::licta::wave::ready_high {supply ready {floor 1.0}} {
+    return [expr {$supply >= $floor && $ready > $supply / 2.0}]
+}
+
+# ready_guard_ns over every rise of ready against the last 5% excursion of any
+# leg, and the supply at the last rise; final values from the last window
+proc ::licta::wave::ramp_figures {table legs {window 5e-6}} {
+    set time   [dict get $table time]
+    set supply [dict get $table supply]
+    set ready  [dict get $table ready]
+    set stop   [lindex $time end]
+    set start  [expr {$stop - $window}]
+    if {$start <= [lindex $time 0]} {
+        error "the table is shorter than its final window"
+    }
+
+    set last_bad [lindex $time 0]
+    foreach leg $legs {
+        set y [dict get $table $leg]
+        set final [mean $time $y $start $stop]
+        if {$final == 0} {
+            error "$leg carries no current at the end of the ramp"
+        }
+        set last_bad [expr {max($last_bad, [last_outside $time $y [lindex $time 0] $stop $final 0.05])}]
+    }
+
+    set rises {}
+    set previous 0
+    foreach t $time v $supply r $ready {
+        set high [ready_high $v $r]
+        if {$high && !$previous} { lappend rises [list $t $v] }
+        set previous $high
+    }
+    if {!$previous} {
+        error "ready is not high at the end of the ramp"
+    }
+    set guard 1e99
+    foreach rise $rises {
+        set guard [expr {min($guard, [lindex $rise 0] - $last_bad)}]
+    }
+    return [dict create ready_guard_ns [expr {$guard * 1e9}] \
+                ready_supply_v [lindex $rises end 1] legs_settled_us [expr {$last_bad * 1e6}]]
+}

@@ -94,14 +94,35 @@ test figures-4.2 {drift post} -body {
 } -result {drift_pct = 4
 drift_worst_c = -40}
 
-test figures-4.3 {loop post} -body {
-    post loop
-} -result {ileg_ua = 10
-loop_gain_peak = 0.35
-loop_peak_hz = 100000}
-
 test figures-4.4 {a bench with no table fails} -body {
     post ramp
 } -returnCodes error -match glob -result {*figure table*is missing}
+
+test figures-6.1 {every leg pair, and the pair furthest apart with its sign} -body {
+    set f [::licta::figures::leg_pairs [legs_of 10.1e-6 10e-6 9.8e-6 10e-6] 10e-6]
+    list [lmap delta [dict get $f deltas] {format %.3g $delta}] [format %.3g [dict get $f worst]]
+} -result {{1 3 1 2 0 -2} 3}
+
+test figures-6.2 {the worst pair is found whichever legs hold it} -body {
+    list [format %.3g [dict get [::licta::figures::leg_pairs [legs_of 9.8e-6 10e-6 10e-6 10.2e-6] 10e-6] worst]] \
+         [format %.3g [dict get [::licta::figures::leg_pairs [legs_of 10.2e-6 10e-6 10e-6 9.8e-6] 10e-6] worst]]
+} -result {-4 4}
+
+test figures-6.3 {a missing leg fails} -body {
+    ::licta::figures::leg_pairs [dict create leg0 1e-5 leg1 1e-5 leg2 1e-5] 10e-6
+} -returnCodes error -result {no value for leg3}
+
+test figures-7.1 {headroom and sink ratio from a known operating point} -body {
+    set f [::licta::figures::operating [dict create vds 0.6 vdsat -0.35 leg0 1e-5 sink 5e-6]]
+    fmt $f {vds_leg_v vdsat_leg_v headroom_v sink_copy_ratio}
+} -result {0.6 0.35 0.25 0.25}
+
+test figures-7.2 {an operating point with no leg current fails} -body {
+    ::licta::figures::operating [dict create vds 0.6 vdsat 0.35 leg0 0 sink 5e-6]
+} -returnCodes error -result {leg 0 carries no current}
+
+test figures-7.3 {an operating point without the sink fails} -body {
+    ::licta::figures::operating [dict create vds 0.6 vdsat 0.35 leg0 1e-5]
+} -returnCodes error -result {no value for sink}
 
 cleanupTests

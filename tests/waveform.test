@@ -132,4 +132,38 @@ test wave-2.5 {an empty table fails} -body {
     ::licta::wave::read_table [file join $cases wrdata_empty.txt] {drive leg0}
 } -returnCodes error -match glob -result {*holds no waveform}
 
+# supply ramp 0 to 3.3 V over 10 us, then flat to 30 us; the leg reaches
+# 9.5 uA (5% band) at 8 us and 10 uA at 9 us; ready is scored on the
+# samples, and the first with the supply above 1 V is at 5 us
+set supply {0 0 10e-6 3.3 30e-6 3.3}
+set late   {0 0 7e-6 0 8e-6 9.5e-6 9e-6 10e-6 30e-6 10e-6}
+set early  {0 0 5e-6 0 6e-6 10e-6 30e-6 10e-6}
+
+test wave-5.1 {ramp guard: ready rising 2 us after the last leg settles} -body {
+    set ready {0 0 10e-6 0 10.001e-6 3.3 30e-6 3.3}
+    set table [pwl_table [list supply $supply ready $ready leg0 $late leg1 $early]]
+    set f [::licta::wave::ramp_figures $table {leg0 leg1}]
+    format "%.1f %.2f %.2f" [dict get $f ready_guard_ns] [dict get $f ready_supply_v] [dict get $f legs_settled_us]
+} -result {2001.0 3.30 8.00}
+
+test wave-5.2 {ramp guard: ready following the supply is negative, either leg order} -body {
+    set ready {0 0 10e-6 3.3 30e-6 3.3}
+    set table [pwl_table [list supply $supply ready $ready leg0 $late leg1 $early]]
+    set a [dict get [::licta::wave::ramp_figures $table {leg0 leg1}] ready_guard_ns]
+    set b [dict get [::licta::wave::ramp_figures $table {leg1 leg0}] ready_guard_ns]
+    list [format %.0f $a] [expr {$a == $b}]
+} -result {-3000 1}
+
+test wave-5.3 {ramp guard: a glitch of ready before the legs settle counts} -body {
+    set ready {0 0 7.0e-6 0 7.001e-6 3.3 7.5e-6 3.3 7.501e-6 0 12e-6 0 12.001e-6 3.3 30e-6 3.3}
+    set table [pwl_table [list supply $supply ready $ready leg0 $late]]
+    format %.0f [dict get [::licta::wave::ramp_figures $table {leg0}] ready_guard_ns]
+} -result {-999}
+
+test wave-5.4 {ramp guard: ready low at the end fails} -body {
+    set ready {0 0 30e-6 0}
+    set table [pwl_table [list supply $supply ready $ready leg0 $late]]
+    ::licta::wave::ramp_figures $table {leg0}
+} -returnCodes error -result {ready is not high at the end of the ramp}
+
 cleanupTests

@@ -42,5 +42,5 @@ B 5 117.5 -22.5 122.5 -17.5 {name=off dir=out}
 B 5 117.5 17.5 122.5 22.5 {name=off_b dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=pg dir=out}
 B 5 117.5 97.5 122.5 102.5 {name=ng dir=out}
-T {@symname} -100 170 0 0 0.3 0.3 {}
-T {@name} 80 -170 0 0 0.2 0.2 {}
+T {@symname} -60 -20 0 0 0.3 0.3 {}
+T {@name} 105 -160 0 0 0.2 0.2 {}

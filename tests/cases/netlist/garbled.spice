@@ -1,0 +1,3 @@
++ w=1u l=1u
+.subckt licta vdd vss
+.ends
