@@ -5,12 +5,15 @@
 SHELL   := bash
 CELLS   := licta_core licta_startup licta_pdn licta_mirror licta_ready
 NETLIST := $(CELLS:%=build/netlist/%.spice) build/netlist/licta.spice
+LAYOUT  := $(CELLS:%=build/gds/%.gds) build/gds/licta.gds
+PYTHON  := $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/licta.toml
+LAYOUT_CONFIG := signoff/licta_layout.toml
 XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist bias test signoff clean
+.PHONY: all netlist layout pex picture bias test signoff crossings clean
 
-all: netlist bias
+all: netlist layout pex bias
 
 netlist: $(NETLIST)
 
@@ -24,19 +27,63 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/netlist/licta.spice: $(CELLS:%=build/netlist/%.spice) spice/licta.spice
 	cat $^ > $@
 
-bias: netlist
+layout: $(LAYOUT)
+
+# each leaf loads the kit's PCell library, which writes its modules into TMPDIR
+build/gds/%.gds: layout/%.py layout/kit.py
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(PYTHON) layout/$*.py $@
+
+build/gds/licta.gds: layout/licta.py layout/kit.py $(CELLS:%=build/gds/%.gds)
+	@mkdir -p build/tmp/licta
+	TMPDIR=$(abspath build/tmp/licta) $(PYTHON) layout/licta.py $@
+
+# Magic's extraction of the top cell with Q1's self-heating off, which
+# signoff/licta.toml simulates; licta_layout judges Magic's own
+pex: build/pex/licta.spice
+
+# signoff extract reads a copy of the layout configuration without that netlist
+build/pex/licta.spice: build/gds/licta.gds build/netlist/licta.spice tcl/quiet_q1.tcl $(LAYOUT_CONFIG)
+	@mkdir -p build/pex
+	grep -v '^extracted' $(LAYOUT_CONFIG) > build/pex/licta_layout.toml
+	signoff extract build/pex/licta_layout.toml licta
+	tclsh tcl/quiet_q1.tcl build/extracted/licta.spice $@
+
+# the committed layout picture, made from the GDS
+picture: build/gds/licta.gds
+	$(PYTHON) layout/picture.py $< doc/layout.png
+
+bias: netlist layout pex
 	signoff sim $(CONFIG) bias --corner tt
 
-signoff: netlist
+signoff: netlist layout pex
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
-# SIGNOFF FAIL and ERROR exit non-zero; OPEN is accepted with the pending list shown
-test: netlist
+# SIGNOFF FAIL and ERROR exit non-zero; OPEN is accepted with the pending list
+# shown. Both configurations run even when the first fails.
+test: netlist layout pex
 	tclsh tests/all.tcl
 	@mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
-	@if tail -n 1 build/signoff.log | grep -q '^SIGNOFF OPEN'; then \
-		echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; fi
+	@status=0; for config in $(CONFIG) $(LAYOUT_CONFIG); do \
+		log=build/$$(basename $$config .toml).log; \
+		signoff run $$config | tee $$log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
+
+# each block's shortest bench at the crossings; the configuration lives under
+# build/ because every configuration in signoff/ is run whole by CI
+CROSSINGS := ss_bcs_cold_hi ff_wcs_hot_lo ff_typ_hot_lo
+crossings: netlist
+	@mkdir -p build/crossings
+	cat $(CONFIG) benches/crossings.toml > build/crossings/licta.toml
+	set -o pipefail; for corner in $(CROSSINGS); do \
+		signoff sim build/crossings/licta.toml bias enable off --corner $$corner \
+			--out build/crossings/$$corner; \
+	done | tee build/crossings/results.txt
 
 clean:
 	rm -rf build

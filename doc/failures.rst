@@ -60,3 +60,70 @@ from a qb that depended on how long the circuit had been off.
 Fix: an NMOS in licta_core (Nq, 1u/0.6u, gate off) holds qb at vss in
 power-down. qb now dips to -0.07 V for a few nanoseconds on the edge and
 then sits at 0 V. licta_core takes off as a fifth port for this reason.
+
+4 The disable edge raced at 3.6 V and -40 C
+===========================================
+
+Seen by the design review at ff, -40 C, 3.6 V: ready_guard was 0.29 ns,
+against 4.0 ns at the three corner points that the enable rows then ran at.
+Reproduced with ``signoff sim signoff/licta.toml enable --corner fast_hot
+--at vdd=3.0,3.6 --at temp=-40,125`` (0.30 ns at -40 C and 3.6 V).
+
+Cause: the NAND3 in licta_ready took cmp straight on a gate. When en_i fell,
+the NAND output rose in 0.3 ns and kicked cmp through that gate's overlap
+capacitance. cmp is held only by the two core copies in triode, so the kick
+reached pg through their gate-drain capacitance and moved a leg by 6% 2.4 ns
+after the edge. The slow 1u/4u third inverter gave only a few nanoseconds
+between ready and the clamps in any case.
+
+Fix: cmp reaches the gate through two small inverters, the copies run
+through cascodes biased from pc, and the clamp delay is an RC stage (next
+note). ready_guard is now 49 ns at the worst point of fast_hot and 52 to
+145 ns elsewhere on the schematics.
+
+5 The clamp stage pulled off below vss
+======================================
+
+Seen by the design review on every disable edge: the off node dipped to
+-0.48 to -0.62 V, which forward-biased the N3 drain junction.
+
+Cause: the long 1u/4u gates of the third inverter coupled the falling en_i
+edge into off, which was loaded only by the clamp gates.
+
+Fix: the third stage of licta_pdn is now a minimum inverter whose PMOS
+charges dl through 300 kohm of rhigh (four 74 kohm units) into a 0.38 pF
+cap_cmim, while its NMOS discharges dl at once. Two inverters square dl into
+off_b and off. The cap swamps the gate coupling: off now dips by less than
+0.1 mV and dl by 12 mV (scratch bench over one cycle at every corner,
+3.6 V, -40 and 125 C).
+
+6 The solver stalled in Q1 while ready switched
+===============================================
+
+Seen in the enable bench at fast_hot, -40 C, 3.0 V ("Timestep too small",
+trouble with Q1's VBIC instance, 51.49 us), and after the repairs at other
+points: always about 0.5 us after an enable edge, which is when ready's
+Schmitt trigger flips, with Q1 itself settled.
+
+Cause: not found in the circuit. Any small change of the solver's settings
+let one failing run finish and made another fail, so the stall is numerical.
+A study of the 12 enable points with six option sets (gmin 1e-12 to 1e-15,
+rshunt, maxord, itl4) gave 1 to 6 stalls out of 12 for every set but one.
+
+Fix: the configurations run ngspice with gmin=1e-13, itl4=100 and
+chgtol=1e-16 beside gear integration and reltol=1e-4. That set finished all
+12 enable points, and every run of the whole sign-off since. A run that
+stops is never dropped: it fails its rows.
+
+7 The supply monitor drew 72 uA in power-down
+=============================================
+
+Seen in the first whole run after the repairs: off_current was 5.3 to
+71.6 uA at every corner.
+
+Cause: in power-down the monitor's switch is open and its sink has no bias,
+so its output node sv floated near mid-supply (1.56 V at fast_hot) and both
+of its inverters conducted.
+
+Fix: an NMOS on off (Nvh) holds sv at vss in power-down. off_current is now
+4.3 nA at fast_hot and 125 C.

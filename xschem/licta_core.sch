@@ -223,36 +223,6 @@ C {lab_pin.sym} 1550 220 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {rppd unit
 3.93 kohm} 1530 250 0 0 0.3 0.3 {layer=4}
 T {interleaved, rhigh first from r1t} 460 310 0 0 0.3 0.3 {layer=4}
-T {Wire loads} 1060 -420 0 0 0.45 0.45 {layer=11}
-C {sg13g2_pr/cap_cpara.sym} 1100 -280 0 0 {name=C1
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 1100 -310 1100 -330 {lab=pg}
-C {lab_pin.sym} 1100 -330 0 1 {name=l37 sig_type=std_logic lab=pg}
-N 1100 -250 1100 -230 {lab=vss}
-C {lab_pin.sym} 1100 -230 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {pg routing} 1060 -200 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 1250 -280 0 0 {name=C2
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 1250 -310 1250 -330 {lab=ng}
-C {lab_pin.sym} 1250 -330 0 1 {name=l39 sig_type=std_logic lab=ng}
-N 1250 -250 1250 -230 {lab=vss}
-C {lab_pin.sym} 1250 -230 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {ng routing} 1210 -200 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 1400 -280 0 0 {name=C3
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 1400 -310 1400 -330 {lab=r1t}
-C {lab_pin.sym} 1400 -330 0 1 {name=l41 sig_type=std_logic lab=r1t}
-N 1400 -250 1400 -230 {lab=vss}
-C {lab_pin.sym} 1400 -230 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {string routing} 1360 -200 0 0 0.3 0.3 {layer=4}
-T {Estimated loads, to be removed once
-the extracted layout exists.} 1060 -160 0 0 0.3 0.3 {layer=4}
 T {R1 temperature share} -120 400 0 0 0.45 0.45 {layer=11}
 T {VBE of Q1 at 10 uA (tt): 0.804 V at -40 C, 0.727 V at 27 C, 0.605 V at 125 C.
 TC as simulated: rhigh -2300 ppm/K and +2.1 ppm/K2, rppd about +150 ppm/K.

@@ -315,8 +315,3 @@ C {lab_pin.sym} 3140 70 2 0 {name=l78 sig_type=std_logic lab=f}
 C {lab_pin.sym} 3140 130 2 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3140 100 2 0 {name=l80 sig_type=std_logic lab=vss}
 T {holds f low in power-down} 3210 80 0 0 0.20 0.20 {layer=8}
-T {Wire loads} 3600 -230 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 3640 -100 0 0 {name=Cw model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3640 -130 2 0 {name=l81 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 3640 -70 2 0 {name=l82 sig_type=std_logic lab=vss}
-T {pc routing, estimated} 3730 -120 0 0 0.20 0.20 {layer=8}

@@ -757,12 +757,3 @@ C {lab_pin.sym} 3660 870 2 0 {name=l202 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 3660 930 2 0 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3660 900 2 0 {name=l204 sig_type=std_logic lab=vss}
 T {ready low while the supply is low} 3730 880 0 0 0.20 0.20 {layer=8}
-T {Wire loads} 4120 -230 0 0 0.35 0.35 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 4160 -100 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4160 -130 2 0 {name=l205 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 4160 -70 2 0 {name=l206 sig_type=std_logic lab=vss}
-T {cmp routing, estimated} 4250 -120 0 0 0.20 0.20 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4160 100 0 0 {name=Cw2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4160 70 2 0 {name=l207 sig_type=std_logic lab=cd}
-C {lab_pin.sym} 4160 130 2 0 {name=l208 sig_type=std_logic lab=vss}
-T {cd routing, estimated} 4250 80 0 0 0.20 0.20 {layer=8}

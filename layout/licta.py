@@ -1,0 +1,176 @@
+# ==========================================================================
+# licta.py          Licta top cell: five leaves in a row, routed above
+# ==========================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                     # noqa: E402
+import klayout.db as db        # noqa: E402
+
+# left to right: switching cells at the en and ready edge, legs at the other
+LEAVES = ["licta_ready", "licta_pdn", "licta_startup", "licta_core", "licta_mirror"]
+GAP = 3.0
+MARGIN = 4.0
+
+# Channel tracks from the bottom up. The quiet nets run on Metal4 between
+# vss tracks, over a vss Metal3 plane that every switching stub passes under,
+# so no switching net crosses them without a shield between.
+QUIET = ["vss", "pg", "vss", "ng", "vss", "pc", "vss"]
+SWITCHING = ["off", "off_b", "en_b", "en_i", "started", "en", "ready",
+             "iout0", "iout1", "iout2", "iout3"]
+PITCH = 1.2
+HOLE = 0.45
+WIDTH = 0.5
+STUB = 0.5
+RAIL = 2.0
+
+# top ports that leave at an edge of the cell
+LEFT_PINS = ["en", "ready"]
+RIGHT_PINS = ["iout0", "iout1", "iout2", "iout3"]
+
+
+def leaf_ports(layout, cell):
+    """Port name -> (x1, x2, y1, y2) of the pin boxes in the leaf's top."""
+    ports = {}
+    for number in (8, 10):
+        layer = layout.layer(number, kit.PIN_DATATYPE)
+        boxes = [shape.dbbox() for shape in cell.shapes(layer).each() if shape.is_box()]
+        for shape in cell.shapes(layer).each():
+            if not shape.is_text():
+                continue
+            point = shape.dtext.trans.disp
+            for box in boxes:
+                if box.contains(db.DPoint(point.x, point.y)):
+                    ports.setdefault(shape.dtext.string, (box.left, box.right, box.bottom, box.top))
+    return ports
+
+
+def main():
+    gds = os.path.dirname(os.path.abspath(kit.output_path("build/gds/licta.gds")))
+    top = kit.Cell("licta")
+
+    # leaves side by side on one vss rail
+    placed = []
+    x = MARGIN
+    for name in LEAVES:
+        source = db.Layout()
+        source.read(os.path.join(gds, f"{name}.gds"))
+        leaf = source.cell(name)
+        if leaf is None:
+            raise SystemExit(f"{name}.gds has no cell {name}")
+        cell = top.layout.create_cell(name)
+        cell.copy_tree(leaf)
+        box = cell.dbbox()
+        if box.left < -1e-6 or box.bottom < -1e-6:
+            raise SystemExit(f"{name} draws below or left of its origin")
+        top.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(kit.um(x), 0)))
+        # a port stub reaches the top edge; other labels name inner nets
+        ports = {port: (x1 + x, x2 + x, y1, y2)
+                 for port, (x1, x2, y1, y2) in leaf_ports(source, leaf).items()
+                 if port in ("vdd", "vss") or abs(y2 - box.top) < 1e-3}
+        for rail in ("vdd", "vss"):
+            if rail not in ports:
+                raise SystemExit(f"{name} has no {rail} pin")
+        placed.append((name, x, box.width(), box.height(), ports))
+        x += box.width() + GAP
+    width = x - GAP + MARGIN
+    height = max(item[3] for item in placed)
+
+    # each leaf joins its own rail layers, so the bridges need no vias
+    top.box("Metal1", 0, 0, width, RAIL)
+    top.box("Metal2", 0, 0, width, RAIL)
+
+    # channel tracks, one per net
+    base = height + 2.0
+    quiet_y = {}
+    for index, net in enumerate(QUIET):
+        quiet_y.setdefault(net, []).append(base + 0.6 + index * PITCH)
+    plane = (base, base + len(QUIET) * PITCH)
+    switching_y = {net: plane[1] + 1.0 + index * PITCH for index, net in enumerate(SWITCHING)}
+    vdd_y = plane[1] + 1.0 + len(SWITCHING) * PITCH + 0.5
+    top_edge = vdd_y + RAIL
+
+    # stubs of each net up to its track; quiet ones rise through holes in the plane
+    reach = {}
+    holes = db.Region()
+    for name, origin, leaf_width, leaf_height, ports in placed:
+        for port, (x1, x2, y1, y2) in ports.items():
+            if port in ("vdd", "vss"):
+                continue
+            centre = (x1 + x2) / 2
+            if port in quiet_y:
+                y = quiet_y[port][0]
+                top.box("Metal2", x1, y2 - 1.0, x2, y + WIDTH / 2)
+                top.via_stack("Metal2", "Metal3", centre, y)
+                top.box("Metal3", centre - 0.3, y - 0.3, centre + 0.3, y + 0.3)
+                top.via_stack("Metal3", "Metal4", centre, y)
+                holes.insert(db.Box(kit.um(centre - 0.3 - HOLE), kit.um(y - 0.3 - HOLE),
+                                    kit.um(centre + 0.3 + HOLE), kit.um(y + 0.3 + HOLE)))
+            elif port in switching_y:
+                y = switching_y[port]
+                top.box("Metal2", x1, y2 - 1.0, x2, y + WIDTH / 2)
+                top.via_stack("Metal2", "Metal3", centre, y)
+            else:
+                raise SystemExit(f"{name} port {port} has no track")
+            low, high = reach.get(port, (centre, centre))
+            reach[port] = (min(low, centre), max(high, centre))
+    for port in LEFT_PINS:
+        reach[port] = (0.0, reach[port][1])
+    for port in RIGHT_PINS:
+        reach[port] = (reach[port][0], width)
+    for net, (low, high) in reach.items():
+        layer, y = ("Metal4", quiet_y[net][0]) if net in quiet_y else ("Metal3", switching_y[net])
+        if net in LEFT_PINS + RIGHT_PINS:
+            end = low if net in LEFT_PINS else high - 1.0
+            top.pin(layer, net, end, y - WIDTH / 2, end + 1.0, y + WIDTH / 2)
+        top.box(layer, low - STUB / 2, y - WIDTH / 2, high + STUB / 2, y + WIDTH / 2)
+        if net not in LEFT_PINS + RIGHT_PINS:
+            top.label(layer, net, (low + high) / 2, y)
+
+    # vss plane with its holes, fed from straps at both ends of the row
+    sheet = db.Region(db.Box(kit.um(1.0), kit.um(plane[0]), kit.um(width - 1.0), kit.um(plane[1])))
+    top.top.shapes(top.layer("Metal3")).insert(sheet - holes)
+    for strap in (1.0, width - 2.0):
+        top.box("Metal2", strap, 0, strap + 1.0, plane[1])
+        for y in quiet_y["vss"]:
+            top.via_stack("Metal2", "Metal3", strap + 0.5, y)
+    for y in quiet_y["vss"]:
+        top.box("Metal4", 1.0, y - WIDTH / 2, width - 1.0, y + WIDTH / 2)
+        position = 1.5
+        while position < width - 1.5:
+            if not holes.interacting(db.Region(db.Box(kit.um(position - 1.0), kit.um(y - 1.0),
+                                                       kit.um(position + 1.0), kit.um(y + 1.0)))).is_empty():
+                position += 0.5
+                continue
+            top.via_stack("Metal3", "Metal4", position, y)
+            position += 10.0
+
+    # vdd track, dropped onto each leaf's own vdd rail between its stubs
+    top.box("Metal3", 0, vdd_y, width, vdd_y + RAIL)
+    top.pin("Metal3", "vdd", 0, vdd_y, 2.0, vdd_y + RAIL)
+    top.pin("Metal1", "vss", 0, 0, 2.0, RAIL)
+    for name, origin, leaf_width, leaf_height, ports in placed:
+        stubs = [(x1, x2) for port, (x1, x2, y1, y2) in ports.items() if port not in ("vdd", "vss")]
+        rail = ports["vdd"]
+        drops = 0
+        position = origin + 1.0
+        while position < origin + leaf_width - 1.5 and drops < 3:
+            if all(position + 1.0 < x1 - 0.6 or position > x2 + 0.6 for x1, x2 in stubs):
+                centre = position + 0.5
+                top.box("Metal2", position, rail[2] + 0.3, position + 1.0, vdd_y + RAIL / 2)
+                top.via_stack("Metal1", "Metal2", centre, (rail[2] + rail[3]) / 2, rows=2, columns=1)
+                top.via_stack("Metal2", "Metal3", centre, vdd_y + RAIL / 2, rows=2, columns=1)
+                drops += 1
+                position += 6.0
+            else:
+                position += 0.5
+        if not drops:
+            raise SystemExit(f"no room for a vdd drop in {name}")
+
+    top.write(kit.output_path("build/gds/licta.gds"))
+    print(f"licta: {width:.1f} x {top_edge:.1f} um")
+
+
+main()
