@@ -6,14 +6,15 @@
 Licta design review table
 =========================
 
-1 Findings
-==========
+1 First review
+==============
 
 The plan was reviewed before design work by reviewers who worked cases by
 hand against the kit's model cards. Each finding is listed below with its
 failing case, its severity, the fix and the bench, corner and row that cover
-it. A second reading of the plan later raised case S1. Figures come from
-``signoff run signoff/licta.toml`` on the schematics, kind models.
+it. Unless a row says otherwise, the figures come from ``signoff run
+signoff/licta.toml`` (kind models) on the extracted netlist of the drawn top
+cell.
 
 .. list-table::
    :header-rows: 1
@@ -29,12 +30,12 @@ it. A second reading of the plan later raised case S1. Figures come from
        12 uA at fast_hot while disabled, and ready rose at the enable edge
        with every leg at zero.
      - high
-     - Rd is driven by AND(cmp, started, en_i), a NAND3 and an inverter in
-       licta_ready, and Cd is held at vss by an NMOS on en_b, so both ends
-       of Rd sit at vss when disabled.
-     - off bench at every corner, -40, 27 and 125 C (off_current);
-       enable bench at every corner over four cycles (ready_time,
-       ready_guard)
+     - Rd is driven by AND(cmp, started, en_i, supply good), a NAND4 and an
+       inverter in licta_ready, and Cd is held at vss by an NMOS on en_b, so
+       both ends of Rd sit at vss when disabled.
+     - off bench at every corner, -40, 27 and 125 C (off_current, 3.49 nA
+       at worst); enable bench at every corner, 3.0 and 3.6 V, -40 and
+       125 C over four cycles (ready_time, ready_guard)
    * - R2
      - The ready delay ran from the kick, which trips cmp within tens of
        nanoseconds, leaving about 60 ns of guard at fast_hot.
@@ -42,52 +43,213 @@ it. A second reading of the plan later raised case S1. Figures come from
      - The AND also takes started, so the delay begins at the kick
        release, and Rd x Cd is about 0.4 us (rhigh 400 kohm, cap_cmim
        0.94 pF).
-     - enable bench at every corner (ready_guard, leg_settle). The
-       crossing ff, bcs, 125 C, 3.0 V is not run yet and is listed.
+     - enable bench at every corner and point (ready_guard 50.4 ns at
+       worst); the crossing ff, bcs, 125 C, 3.0 V in section 3
    * - R3
      - On the disable edge the ng clamp acted before ready fell, so a leg
        was 5% low 1 to 3 ns before ready at slow_cold.
      - medium
-     - ready is a NOR with en_b and the clamps run from off and off_b. The
-       first simulation still showed a race of 0.06 to 0.09 ns, so the
-       ready detector's holds and the start-up switches were moved to off
-       and the third inverter was slowed (failure note 1).
-     - enable bench at every corner, all four falling edges (ready_guard);
-       legs sensed at the pin ahead of the 1 pF wire load
+     - ready is a NOR with en_b, and the clamps run from off and off_b,
+       which now follow en_b through an RC delay (C1).
+     - enable bench, all four falling edges, legs sensed at the pin ahead
+       of the 1 pF wire load (ready_guard, ready_guard_margin)
    * - R4
      - A pure rhigh sink against VBE/R1 put the trip between 35% and 80%
        of final over the corners.
      - medium
      - Two repeated core copies against the half-nominal sink put the trip
-       near 25% of final, and with R2 cmp only has to show that the core
-       runs.
-     - enable bench at every corner (ready_time): ready rises at every
-       corner, so cmp trips. The sink-to-copy ratio itself is not printed,
-       because no bench measures the sink current yet.
+       at 17% to 32% of final, and with R2 cmp only has to show that the
+       core runs.
+     - operating bench at every corner and point, sink_copy_ratio 0.167
+       (slow_cold, -40 C, 3.0 V) to 0.318 (fast_hot, 125 C, 3.6 V)
    * - R5
      - A diode-stack cascode bias left about 0.19 V across each leg mirror,
        which puts it in triode at fast_hot.
      - medium
-     - pc comes from a replica branch: a pg copy into an NMOS sink that
-       pulls through a replica cascode (same size, current and well as a
-       leg cascode) and 57 kohm of rhigh from vdd, so each mirror keeps
-       I x Rb across it.
-     - bias bench at every corner, 3.0 and 3.6 V, -40 and 125 C
-       (leg_current_low, leg_current_high), with vds_leg_v printed: 0.44 V
-       at fast_hot to 0.68 V at slow_cold. The mirror's vdsat is not
-       printed.
-   * - S1
-     - The whole circuit is never laid out, so the rows that the
-       specification requires extracted are judged on schematics with
-       guessed wire loads.
-     - high
-     - Not built yet. The top level is to be drawn from the five leaves,
-       and every row that is required extracted is to be judged on it in a
-       configuration of kind analog with DRC, LVS and extraction. Only the
-       schematic and model rows stay in kind models.
-     - listed in signoff/pending (layout_licta, extracted_rows)
+     - pc comes from a replica leg fed from pg, so each mirror keeps
+       I x Rb across it (C5 for the choice of Rb).
+     - operating bench at every corner and point (mirror_headroom)
 
-2 Noted items
+2 Second review
+===============
+
+The first cut was read again with cases outside the locked points
+(crossings, supplies and temperatures inside each corner, ramps with en tied
+high, brown-outs, 200 mismatch samples), and the new sections of the plan
+were read against the sign-off command's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - ff, -40 C, 3.6 V: the NAND's output edge kicked cmp, which reached pg
+       through the copies, and a leg stepped 6% before ready fell
+       (guard 0.29 ns).
+     - high
+     - cmp reaches the NAND through two inverters, and the clamps follow a
+       300 kohm and 0.38 pF RC stage in licta_pdn, so they act well after
+       ready falls (failure notes 4 and 5).
+     - enable bench at every corner and point; ready_guard_margin
+       (at least 20 ns): 50.4 ns at fast_hot, 125 C, 3.6 V
+   * - C2
+     - cmp tripped while every leg was still at zero, because the copies
+       did not pass through the leg path.
+     - medium
+     - Each copy runs through a cascode biased from pc (Kc1, Kc2), so cmp
+       trips only once the leg path carries current.
+     - enable bench at every corner and point (ready_guard, both edges of
+       all four cycles, 50.4 ns at worst)
+   * - C3
+     - With en tied to vdd, ready followed the supply up on ramps and stayed
+       high on a dip to 1.0 V while the legs were 88% low.
+     - medium
+     - A supply monitor in licta_ready compares vdd - ng, the headroom of
+       P1, with the threshold of Mv, and holds ready low through the NOR
+       and the delay driver. On the 1 ms ramp ready rises at 2.33 V
+       (fast_hot), 2.63 V (tt) and 2.86 V (slow_cold), after every leg is
+       within 5% of final (from 2.03 to 2.13 V) and below 3.0 V at every
+       corner.
+     - ramp bench at 10 us and 1 ms (ramp_ready_guard, at least 0 ns):
+       1091 ns at worst; the voltages are its ready_supply_v and
+       legs_settled_us
+   * - C4
+     - x0 to x3 rose 0.36 to 0.50 V above vdd on every disable edge, and
+       several inner nodes floated in power-down.
+     - medium
+     - x0 to x3 and the copy nodes y1, y2 are held at vdd by PMOS on off_b,
+       and sv by Nvh. x0 now peaks 44 mV above vdd for a few nanoseconds.
+       The nodes that still float are listed in section 4 with the reason
+       that they cannot matter.
+     - off bench (off_current); a scratch transient of the schematic over
+       one cycle at every corner, 3.6 V, -40 and 125 C
+   * - C5
+     - At fast_hot M0 had vds 0.441 V against vdsat 0.466 V, because the
+       all-rhigh Rb lost a third of its drop when hot.
+     - medium
+     - Rb is four rppd units (about 60 kohm, +170 ppm/K), so I x Rb grows
+       with the current and slightly when hot.
+     - operating bench at every corner and point (mirror_headroom, at
+       least 0.1 V): 0.151 V at slow_cold, 125 C, 3.0 V
+   * - C6
+     - off dipped to -0.5 V on every disable edge. The kick's size note was
+       not true at the corners. The mismatch bench compared one pair, and a
+       200-sample run lost a sample.
+     - low
+     - The RC stage removes the dip (below 0.1 mV). The kick note in
+       licta_startup now gives what a scratch transient measured at every
+       corner and point (1.2 to 3.4 times the core current, overshoot up to
+       13%, release 0.16 to 0.27 us). The mismatch bench scores every pair,
+       and the solver settings and Q1's self-heating flag let every sample
+       finish (failure notes 6 and 8).
+     - mismatch bench (leg_mismatch 1.79% from 40 samples; 1.90% from a
+       200-sample run with every sample finished)
+   * - P1
+     - The benches probed nets inside a loaded wrapper, which a flat
+       extracted licta does not have.
+     - high
+     - Every deck instantiates licta at its top level with the loads
+       beside it. loop, mismatch, operating and coupling are command
+       benches that read the flat netlist.
+     - every bench runs on the extracted top cell in signoff/licta.toml
+   * - P2
+     - 4 fF from en_b into pg would make ready_guard negative.
+     - high
+     - pg, ng and pc run on Metal4 between vss tracks over a vss Metal3
+       plane (failure note 9), and the leaves keep them away from switching
+       nets.
+     - coupling bench (pg_coupling, at most 1 fF): 0.094 fF
+   * - P3
+     - A fault that patched only the schematic was not simulated once the
+       layout was.
+     - high
+     - r1_lengths_swapped patches layout/licta_core.py and the schematic
+       together and rebuilds both.
+     - faults check of signoff/licta.toml: caught by leg_current_typ
+       (7.14 uA)
+   * - P4
+     - The model's error was zero by construction.
+     - medium
+     - Not built yet: the model comes with its characterisation bench.
+     - listed in signoff/pending (model, licta:spec:model_agreement)
+   * - P5
+     - The mismatch estimate's core terms were set against a figure with
+       one more term.
+     - medium
+     - Not built yet. The mismatch bench already prints the core arm
+       current through R1 (core_arm_ua, sigma 0.082 uA in the 200-sample
+       run) for the comparison.
+     - listed in signoff/pending (mismatch_estimate)
+
+3 Crossings
+===========
+
+Each block's shortest bench (bias, enable, off) was run once, outside CI, at
+the crossings of the ranges by ``make crossings``, on the schematics with the
+estimated wire loads that they carried before the layout was drawn. Each
+corner was run at 3.0 and 3.6 V and at -40 and 125 C like the locked ones.
+No block stopped working and every row that applies was met
+(leg_current_typ holds the typical corner only and is not judged there).
+The table gives the range or the worst figure of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Crossing
+     - Leg current (uA)
+     - Settling (us)
+     - Ready guard (ns)
+     - Off current (nA)
+   * - ss, bcs passives (3.6 V, -40 C)
+     - 12.43 to 12.57
+     - 0.380
+     - 52.3
+     - 0.94
+   * - ff, wcs passives (3.0 V, 125 C)
+     - 8.07 to 8.24
+     - 0.408
+     - 96.0
+     - 3.42
+   * - ff, typical passives (3.0 V, 125 C)
+     - 9.81 to 9.89
+     - 0.376
+     - 71.1
+     - 3.42
+
+4 Nodes that float in power-down
+================================
+
+Every other node is held at a rail in power-down. The nodes below are left
+floating or are held only weakly, for the reason given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Node
+     - Why it cannot matter
+   * - ks (licta_startup)
+     - Mk stays on while k is held low, so ks follows ng, which the clamp
+       holds at vss.
+   * - rt, nr (licta_ready)
+     - Rs is switched off at the top, so both ends leak to vss through the
+       diode Nr (about 0.1 V). Ns then carries nothing, and cmp is held by
+       Ncm.
+   * - vs (licta_ready)
+     - Mv has its gate on ng at vss, so vs follows sv, which Nvh holds at
+       vss, to within one threshold.
+   * - o1, o2 (NOR3), a1 to a3 (NAND4)
+     - Inner nodes of series stacks whose every device is off. The outputs
+       are held by the parallel devices that are on (ready by ON2 on en_b,
+       nd by the PMOS on started, en_i and so).
+
+5 Noted items
 =============
 
 The reviewers also noted the items below, which are not faults.
@@ -105,12 +267,11 @@ The reviewers also noted the items below, which are not faults.
    * - Drift null near 80 to 85% rhigh
      - With the measured VBE of Q1 and the kit's coefficients the least
        worst drift is at 78% rhigh by resistance. R1 is 78.4% rhigh
-       (56.8 of 72.5 kohm), and drift_typ is 2.2% at tt.
+       (56.8 of 72.5 kohm), and drift_typ is 2.07% at tt.
    * - Leg-pair mismatch about 1.5% for 3 sigma
-     - The fixed-seed Monte Carlo gives 1.25% for 3 sigma of the first
-       against the last leg (40 samples, tt).
-   * - The hand estimate's core terms move every leg together
-     - To be set against one leg's spread when the Tcl estimate is built.
-   * - About 84 runs, 10 minutes on 8 cores
-     - A whole ``signoff run`` took 72 to 86 s on 8 cores. The 1 ms ramp
-       runs with its largest step set by the ramp.
+     - Each pair of legs has a sigma of 0.36% to 0.41% (about 1.2% for
+       3 sigma) in the 200-sample run. The row takes the pair furthest
+       apart in each sample, which gives 1.90%.
+   * - Run time
+     - A whole ``signoff run signoff/licta.toml`` on the extracted top cell
+       took 296 s on 8 cores, and ``signoff/licta_layout.toml`` 19 s.

@@ -127,3 +127,71 @@ of its inverters conducted.
 
 Fix: an NMOS on off (Nvh) holds sv at vss in power-down. off_current is now
 4.3 nA at fast_hot and 125 C.
+
+8 The extracted Q1 lost its self-heating flag
+=============================================
+
+Seen when the first extracted top cell was simulated: 14 of 40 mismatch
+samples at tt stopped at their first time point ("Timestep too small",
+trouble with Q1, after "The temperature limiting function received NaN"),
+and leg_current_drawn failed at tt in signoff/licta_layout.toml.
+
+Cause: Magic's netlist carries device sizes only, so Q1 came back without
+the selft=0 of the schematic, and the kit's thermal node stalled the solver
+as in note 2.
+
+Fix: ``make pex`` takes Magic's netlist of the top cell from ``signoff
+extract`` and puts selft=0 back on the npn13G2 line (tcl/quiet_q1.tcl). Both
+configurations simulate that netlist (``extracted`` on licta), while their
+drc, lvs and pex checks judge Magic's own. All 200 samples of a 200-sample
+run at tt then finished.
+
+9 Switching stubs crossing pg on the same metal pair
+====================================================
+
+Seen in the first extraction of the top cell: 0.96 fF from en, en_b, en_i,
+off, off_b and ready into pg, against the 1 fF budget. The leaves gave only
+0.11 fF of it.
+
+Cause: pg ran on Metal3 at the bottom of the routing channel, so every
+Metal2 stub of a switching net crossed it on its way up, 16 crossings in
+all, each with its overlap and fringe.
+
+Fix: pg, ng and pc run on Metal4 between vss tracks over a vss Metal3 plane,
+with holes only where their own stubs rise. The switching stubs now pass
+under the plane. pg_coupling is 0.094 fF, nearly all of it inside licta_pdn
+and licta_mirror beside the clamp gates.
+
+10 Traps met while drawing the leaves
+=====================================
+
+Each was seen in the drawn cell's own DRC, LVS or extraction and mended in
+its script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case
+     - Cause
+     - Fix
+   * - Q1's emitter and a cap plate open in LVS (licta_core, licta_startup)
+     - the vss rail's Metal1 and Metal2 had no vias between them, and the
+       emitter and the cmim bottom plate reach vss on Metal2
+     - Via1 arrays every 6 to 8 um along every vss rail
+   * - pSD.b and TGO.e between neighbouring units
+     - each PCell draws its own pSD and ThickGateOx box, and at a 5.3 um
+       pitch they stand 0.26 um and 0.08 um apart
+     - one pSD box and one ThickGateOx box over each row of units
+   * - M2.d at Metal1 to Metal3 stacks
+     - the stack leaves a Metal2 island of 0.058 um2 (0.144 um2 needed)
+     - a small Metal2 patch at each such stack
+   * - 0.99 fF from off_b into pg in licta_mirror
+     - the off_b poly bar of the hold row ran 0.27 um from the ends of the
+       mirror gates, and Magic counts poly sidewall coupling out to 8 um
+     - hold row moved 2 um up, its bar moved to the far side, and a vdd
+       poly line between the rows (0.03 fF now)
+   * - 0.66 fF from switching nets into cmp in licta_ready
+     - the off line crossed cmp, and the monitor outputs rose across it
+     - Ncm placed above the tracks, so and sl routed on Metal3 below the
+       cmp track (0.27 fF now)
