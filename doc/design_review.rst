@@ -190,12 +190,14 @@ were read against the sign-off command's rules.
 ===========
 
 Each block's shortest bench (bias, enable, off) was run once, outside CI, at
-the crossings of the ranges by ``make crossings``, on the schematics with the
-estimated wire loads that they carried before the layout was drawn. Each
-corner was run at 3.0 and 3.6 V and at -40 and 125 C like the locked ones.
-No block stopped working and every row that applies was met
-(leg_current_typ holds the typical corner only and is not judged there).
-The table gives the range or the worst figure of each.
+the crossings of the ranges by ``make crossings`` (303 s on 8 cores), on the
+extracted netlist of the drawn top cell. Each crossing was run at 3.0 and
+3.6 V and at -40 and 125 C like the locked corners. No block stopped working
+and every row that applies was met (leg_current_typ holds the typical corner
+only and is not judged there). Against the typical 9.909 uA the legs stay
+within 0.805 to 1.255 of typical. The table gives the range or the worst
+figure of each. An earlier run on the schematics, before the layout, gave
+the same verdicts, with leg currents within 1.2% of these.
 
 .. list-table::
    :header-rows: 1
@@ -207,20 +209,20 @@ The table gives the range or the worst figure of each.
      - Ready guard (ns)
      - Off current (nA)
    * - ss, bcs passives (3.6 V, -40 C)
-     - 12.43 to 12.57
-     - 0.380
-     - 52.3
+     - 12.35 to 12.43
+     - 0.382
+     - 53.7
      - 0.94
    * - ff, wcs passives (3.0 V, 125 C)
-     - 8.07 to 8.24
-     - 0.408
-     - 96.0
-     - 3.42
+     - 7.98 to 8.19
+     - 0.404
+     - 97.7
+     - 3.07
    * - ff, typical passives (3.0 V, 125 C)
-     - 9.81 to 9.89
-     - 0.376
-     - 71.1
-     - 3.42
+     - 9.70 to 9.82
+     - 0.371
+     - 72.5
+     - 3.07
 
 4 Nodes that float in power-down
 ================================

@@ -93,6 +93,26 @@ class Cell:
         centre = db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))
         self.top.shapes(pin_layer).insert(db.Text(name, centre))
 
+    # leaf rails: vss on Metal1 and Metal2 joined by via arrays, vdd on Metal1
+    def rails(self, width, height, via_x, rows, columns, rail=2.0):
+        self.pin("Metal1", "vss", 0, 0, width, rail)
+        self.box("Metal2", 0, 0, width, rail)
+        for x in via_x:
+            self.via_stack("Metal1", "Metal2", x, rail / 2, rows=rows, columns=columns)
+        self.pin("Metal1", "vdd", 0, height - rail, width, height)
+
+    # leaf port: a 0.5 um Metal2 stub up to the top edge, pinned on its top 1 um
+    def stub(self, name, x, bottom, top):
+        self.box("Metal2", x - 0.25, bottom, x + 0.25, top)
+        self.pin("Metal2", name, x - 0.25, top - 1.0, x + 0.25, top)
+
+    # vertical Metal1 strip centred on x, as over a source or drain
+    def strip(self, x, y1, y2, width=0.16):
+        self.box("Metal1", x - width / 2, y1, x + width / 2, y2)
+
+    def via1(self, x, y):
+        self.via_stack("Metal1", "Metal2", x, y)
+
     def bbox_um(self, cell=None):
         box = (cell or self.top).dbbox()
         return box.left, box.bottom, box.right, box.top
@@ -100,6 +120,15 @@ class Cell:
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)
+
+
+# source and drain strip centres of a one-finger hv MOS placed at x
+def left_strip(x):
+    return x + 0.15
+
+
+def right_strip(x, length):
+    return x + length + 0.53
 
 
 def output_path(default):

@@ -67,11 +67,6 @@ def track(y, x1, x2):
     box("Metal2", x1, y - 0.2, x2, y + 0.2)
 
 
-def stub(name, x, bottom):
-    box("Metal2", x - 0.25, bottom, x + 0.25, HEIGHT)
-    cell.pin("Metal2", name, x - 0.25, HEIGHT - 1.0, x + 0.25, HEIGHT)
-
-
 # Six units with a contacted gate pad above (+1) or below (-1) each
 def mos_row(pcell, width, bottom, direction):
     edge = bottom + 4.0 if direction > 0 else bottom
@@ -102,11 +97,7 @@ def strap(first, second):
 # --------------------------------------------------------------------------
 # Rails and substrate ring
 # --------------------------------------------------------------------------
-box("Metal2", 0, 0, WIDTH, RAIL)
-cell.pin("Metal1", "vss", 0, 0, WIDTH, RAIL)
-cell.pin("Metal1", "vdd", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
-for x in range(2, int(WIDTH) - 1, 6):
-    via("Metal1", "Metal2", x, RAIL / 2, rows=2, columns=4)
+cell.rails(WIDTH, HEIGHT, range(2, int(WIDTH) - 1, 6), rows=2, columns=4)
 
 cell.device("ptap1", {"w": f"{RING_END - EDGE:.3f}u", "l": "1.4u"}, EDGE, 0.3)
 for x in (RING_X, RING_END - BAR):
@@ -242,13 +233,13 @@ via("Metal1", "Metal2", riser_x, P_GATE)
 
 # ng runs from the top edge through the P1 drain track to the N gate bar
 ng_x = (ROW_X + ROW_END) / 2
-stub("ng", ng_x, N_GATE - 0.2)
+cell.stub("ng", ng_x, N_GATE - 0.2, HEIGHT)
 via("Metal1", "Metal2", ng_x, N_GATE)
 
 pg_x = unit_x(1) + 2.34
-stub("pg", pg_x, P_GATE - 0.2)
+cell.stub("pg", pg_x, P_GATE - 0.2, HEIGHT)
 via("Metal1", "Metal2", pg_x, P_GATE)
 
-stub("off", off_x, NQ_Y + 1.1)
+cell.stub("off", off_x, NQ_Y + 1.1, HEIGHT)
 
 cell.write(kit.output_path("build/gds/licta_core.gds"))

@@ -44,14 +44,11 @@ MF        = 3
 cell = kit.Cell("licta_mirror")
 box = cell.box
 via = cell.via_stack
+strip = cell.strip
 
 
 def column(position):
     return ROW_X + position * PITCH
-
-
-def strip(x, y1, y2):
-    box("Metal1", x - 0.08, y1, x + 0.08, y2)
 
 
 # A device of active width `width` placed with one strip on x; returns its
@@ -97,11 +94,6 @@ def via_pad(x, y):
     via("Metal1", "Metal2", x, y)
 
 
-def stub(name, x, bottom):
-    box("Metal2", x - 0.25, bottom, x + 0.25, HEIGHT)
-    cell.pin("Metal2", name, x - 0.25, HEIGHT - 1.0, x + 0.25, HEIGHT)
-
-
 # Metal1 head of Rb unit 0 (R1, lowest) to 3 (R4) at its left or right end
 def head(unit, end):
     left = R_X - 0.43 if end == "left" else R_X + 29.13
@@ -112,11 +104,7 @@ def head(unit, end):
 # --------------------------------------------------------------------------
 # Rails, taps and wells
 # --------------------------------------------------------------------------
-box("Metal2", 0, 0, WIDTH, RAIL)
-cell.pin("Metal1", "vss", 0, 0, WIDTH, RAIL)
-cell.pin("Metal1", "vdd", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
-for x in range(2, int(WIDTH) - 1, 6):
-    via("Metal1", "Metal2", x, RAIL / 2, rows=2, columns=4)
+cell.rails(WIDTH, HEIGHT, range(2, int(WIDTH) - 1, 6), rows=2, columns=4)
 
 cell.device("ptap1", {"w": f"{WIDTH - 2.0:.3f}u", "l": "1.4u"}, 1.0, 0.3)
 cell.device("ntap1", {"w": f"{ROW_END - ROW_X:.3f}u", "l": "1u"}, ROW_X, HEIGHT - 1.5)
@@ -159,7 +147,7 @@ for leg, (position, side) in enumerate(LEGS):
     gate_pad(cascode, 1.0, C_BOTTOM)
     strip(drain, C_BOTTOM + 4.0, M_BOTTOM)
     via_pad(output, C_BOTTOM + 2.0)
-    stub(f"iout{leg}", output, C_BOTTOM + 1.8)
+    cell.stub(f"iout{leg}", output, C_BOTTOM + 1.8, HEIGHT)
 
     hold, hold_source = beside(drain, 1.18, side)
     pmos("1u", "0.5u", hold, H_BOTTOM)
@@ -189,7 +177,7 @@ strip(x + 0.15, C_BOTTOM + 0.5, M_BOTTOM)
 
 pg_x = x + 0.7
 poly_via(pg_x, M_BOTTOM - 0.5)
-stub("pg", pg_x, M_BOTTOM - 0.7)
+cell.stub("pg", pg_x, M_BOTTOM - 0.7, HEIGHT)
 
 # The pc stub is set off the Mcl drain so that it does not overlap the
 # off_b gate.
@@ -212,7 +200,7 @@ poly_contact(x + 0.15, shield_y)
 poly_bar(min(hold_gates) + 0.34, max(hold_gates) + 0.84, h_top, +1)
 off_b_x = column(4) + 1.0
 poly_via(off_b_x, h_top + 0.5)
-stub("off_b", off_b_x, h_top + 0.3)
+cell.stub("off_b", off_b_x, h_top + 0.3, HEIGHT)
 
 # --------------------------------------------------------------------------
 # Cascode bias: Mpc diode on the pc bar, Rb from vdd to a
@@ -225,7 +213,7 @@ strip(MPC_X + 1.53, C_BOTTOM - 0.5, C_BOTTOM)
 poly_bar(MPC_X + 0.34, PC_DROP + 0.15, C_BOTTOM)
 for x in (pc_x, PC_DROP):
     poly_via(x, C_BOTTOM - 0.5)
-stub("pc", pc_x, C_BOTTOM - 0.7)
+cell.stub("pc", pc_x, C_BOTTOM - 0.7, HEIGHT)
 
 # Rb units lie across the cell and the chain folds back, so both vdd
 # and a end at the left, under Mpc.
@@ -278,6 +266,6 @@ box("Metal2", PC_DROP + 1.1, RAIL - 0.1, PC_DROP + 1.5, C_BOTTOM + 1.0)
 off_y = N_GATE + 1.0
 box("GatPoly", ncl + 0.34, N_BOTTOM + 1.0, ncl + 0.94, off_y + 0.3)
 poly_via(OFF_X, off_y)
-stub("off", OFF_X, off_y - 0.2)
+cell.stub("off", OFF_X, off_y - 0.2, HEIGHT)
 
 cell.write(kit.output_path("build/gds/licta_mirror.gds"))

@@ -46,23 +46,10 @@ NMOS       = "nmosHV"
 
 cell = kit.Cell("licta_pdn")
 box = cell.box
-
-
-# source and drain strip centres of a one-finger device
-def left(x):
-    return x + 0.15
-
-
-def right(x, length):
-    return x + length + 0.53
-
-
-def strip(x, y1, y2, width=0.16):
-    box("Metal1", x - width / 2, y1, x + width / 2, y2)
-
-
-def via1(x, y):
-    cell.via_stack("Metal1", "Metal2", x, y)
+strip = cell.strip
+via1 = cell.via1
+left = kit.left_strip
+right = kit.right_strip
 
 
 def pad_via1(x, y):
@@ -85,23 +72,13 @@ def wire(layer, track, start, end):
     box(layer, start, track[0], end, track[1])
 
 
-def stub(name, x, y):
-    """Port stub centred on x, from y up to the top edge."""
-    box("Metal2", x - 0.25, y, x + 0.25, HEIGHT)
-    cell.pin("Metal2", name, x - 0.25, HEIGHT - 1.0, x + 0.25, HEIGHT)
-
-
 gate_y = sum(GATE_WIRE) / 2
 x1, x2, x3, x4, x5 = STAGES
 
 # --------------------------------------------------------------------------
 # Rails, bus and wells
 # --------------------------------------------------------------------------
-cell.pin("Metal1", "vss", 0, 0, WIDTH, RAIL)
-box("Metal2", 0, 0, WIDTH, RAIL)
-for x in range(2, int(WIDTH), 6):
-    cell.via_stack("Metal1", "Metal2", x, RAIL / 2, rows=3, columns=6)
-cell.pin("Metal1", "vdd", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
+cell.rails(WIDTH, HEIGHT, range(2, int(WIDTH), 6), rows=3, columns=6)
 
 # vss bus under the NMOS row, fed by a Metal1 strap and the Metal2 shield
 box("Metal1", BUS_X[0], VSS_BUS[0], BUS_X[1], VSS_BUS[1])
@@ -171,7 +148,7 @@ strip(right(x3, 0.6), N_Y + 0.5, GATE_WIRE[1])
 
 for name, x in (("en", x1 - 0.6), ("en_b", x2 - 0.6), ("en_i", x3 - 0.6)):
     via1(x, gate_y)
-    stub(name, x, GATE_WIRE[0] - 0.05)
+    cell.stub(name, x, GATE_WIRE[0] - 0.05, HEIGHT)
 
 # --------------------------------------------------------------------------
 # dp and dl
@@ -197,7 +174,7 @@ cell.pin("Metal2", "dl", dl_x - 0.15, 21.0, dl_x + 0.15, 22.0)
 # --------------------------------------------------------------------------
 off_b_x = right(x4, 0.5) + 0.17
 via1(off_b_x, gate_y)
-stub("off_b", off_b_x, GATE_WIRE[0] - 0.05)
+cell.stub("off_b", off_b_x, GATE_WIRE[0] - 0.05, HEIGHT)
 
 # off_b hops over the stage 5 output on Metal2, under the end of the off stub.
 off_b_y = sum(OFF_B_WIRE) / 2
@@ -207,7 +184,7 @@ wire("Metal1", OFF_B_WIRE, HOP_X - 0.15, CLAMP_X + 0.74)
 
 off_x = right(x5, 0.5)
 pad_via1(off_x, 30.9)
-stub("off", off_x, 30.7)
+cell.stub("off", off_x, 30.7, HEIGHT)
 wire("Metal1", OFF_WIRE, right(x5, 0.5) - 0.08, CLAMP_X + 0.79)
 
 # vss shield between the logic and the clamps
@@ -223,7 +200,7 @@ strip(left(x), P_Y + 2.0, HEIGHT - RAIL)
 box("GatPoly", x + 0.34, OFF_B_WIRE[0] - 0.15, x + 0.84, P_Y - 0.1)
 gate_contact(x + 0.59, off_b_y)
 pad_via1(right(x, 0.5), 30.5)
-stub("pg", right(x, 0.5), 30.3)
+cell.stub("pg", right(x, 0.5), 30.3, HEIGHT)
 
 cell.device(NMOS, {"w": "1u", "l": "0.6u", "ng": 1}, x, N_Y)
 strip(left(x), VSS_BUS[1], N_Y)
@@ -231,6 +208,6 @@ box("GatPoly", x + 0.34, N_Y + 1.1, x + 0.94, OFF_WIRE[1] + 0.15)
 gate_contact(x + 0.64, sum(OFF_WIRE) / 2)
 box("Metal1", right(x, 0.6) - 0.08, N_Y + 0.35, NG_X + 0.15, N_Y + 0.65)
 via1(NG_X, N_Y + 0.5)
-stub("ng", NG_X, N_Y + 0.3)
+cell.stub("ng", NG_X, N_Y + 0.3, HEIGHT)
 
 cell.write(kit.output_path("build/gds/licta_pdn.gds"))

@@ -61,6 +61,8 @@ NMOS = "nmosHV"
 
 cell = kit.Cell("licta_ready")
 box = cell.box
+strip = cell.strip
+via1 = cell.via1
 
 
 def unit_x(position):
@@ -69,10 +71,6 @@ def unit_x(position):
 
 def mos(pcell, width, length, x, y):
     cell.device(pcell, {"w": f"{width}u", "l": f"{length}u", "ng": 1}, x, y)
-
-
-def strip(x, y1, y2, width=0.16):
-    box("Metal1", x - width / 2, y1, x + width / 2, y2)
 
 
 def metal2(x, y1, y2, width=0.26):
@@ -85,10 +83,6 @@ def riser(x, y1, y2):
 
 def track(layer, y, x1, x2):
     box(layer, x1, y - 0.15, x2, y + 0.15)
-
-
-def via1(x, y):
-    cell.via_stack("Metal1", "Metal2", x, y)
 
 
 # The Metal2 patch gives the stack's middle pad its minimum area.
@@ -105,11 +99,6 @@ def poly_stack(x, y, columns):
 def contact(x, y):
     box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     box("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def stub(name, x, bottom):
-    box("Metal2", x - 0.25, bottom, x + 0.25, HEIGHT)
-    cell.pin("Metal2", name, x - 0.25, HEIGHT - 1.0, x + 0.25, HEIGHT)
 
 
 # rhigh units in series, starting at the lower head of the first
@@ -144,11 +133,7 @@ def gate_wire(x1, x2):
 # --------------------------------------------------------------------------
 # Rails and substrate tie
 # --------------------------------------------------------------------------
-cell.pin("Metal1", "vss", 0, 0, WIDTH, RAIL)
-box("Metal2", 0, 0, WIDTH, RAIL)
-for x in range(3, int(WIDTH) - 1, 6):
-    cell.via_stack("Metal1", "Metal2", x, RAIL / 2, rows=3, columns=8)
-cell.pin("Metal1", "vdd", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
+cell.rails(WIDTH, HEIGHT, range(3, int(WIDTH) - 1, 6), rows=3, columns=8)
 cell.device("ptap1", {"w": f"{WIDTH - 1.0}u", "l": "1u"}, 0.5, 0.5)
 
 # --------------------------------------------------------------------------
@@ -172,7 +157,7 @@ for position in (1, 2):
 box("Metal1", unit_x(1) + 0.34, MC_Y - 0.6, unit_x(2) + 4.34, MC_Y - 0.3)
 pg_x = unit_x(1) + 2.3
 via1(pg_x, MC_Y - 0.45)
-stub("pg", pg_x, MC_Y - 0.55)
+cell.stub("pg", pg_x, MC_Y - 0.55, HEIGHT)
 
 # The units' own pSD boxes would stand 0.26 um apart (pSD.b asks 0.31 um).
 box("pSD", ROW_X - 0.18, MC_Y - 0.4, row_end + 0.18, MC_Y + 10.4)
@@ -190,12 +175,12 @@ for x in (kc1, kc2, MV_X):
 box("Metal1", kc1 + 0.54, KC_Y + 4.3, kc2 + 1.14, KC_Y + 4.6)
 pc_x = unit_x(2) + 2.4
 via1(pc_x, KC_Y + 4.45)
-stub("pc", pc_x, KC_Y + 4.35)
+cell.stub("pc", pc_x, KC_Y + 4.35, HEIGHT)
 
 ng_x = MV_X + 0.84
 box("Metal1", MV_X + 0.54, KC_Y + 4.3, MV_X + 1.14, KC_Y + 4.6)
 via1(ng_x, KC_Y + 4.45)
-stub("ng", ng_x, KC_Y + 4.35)
+cell.stub("ng", ng_x, KC_Y + 4.35, HEIGHT)
 
 # y1 and y2: copy drains onto the cascode sources and east to the holds
 for x, y in ((kc1 + 0.15, Y1_TRACK), (kc2 + 0.15, Y2_TRACK)):
@@ -268,7 +253,7 @@ off_b_x = (hc1 + hc2) / 2 + 0.59
 for first, second, name, x in ((msw, vsw, "off", off_x), (hc1, hc2, "off_b", off_b_x)):
     box("Metal1", first + 0.44, SW_Y - 0.6, second + 0.74, SW_Y - 0.3)
     via1(x, SW_Y - 0.45)
-    stub(name, x, SW_Y - 0.55)
+    cell.stub(name, x, SW_Y - 0.55, HEIGHT)
 
 # drains: rt to Rs1, vs, y1 and y2 onto their tracks
 strip(msw + 0.15, lower_head[0], SW_Y)
@@ -342,7 +327,7 @@ box("Metal1", D + 0.44, GATE_Y, D + 0.74, ND_Y)
 
 for name, x in (("started", A2), ("en_i", A3)):
     via1(x + 0.59, GATE_Y)
-    stub(name, x + 0.59, GATE_Y - 0.1)
+    cell.stub(name, x + 0.59, GATE_Y - 0.1, HEIGHT)
 
 # drv to Rd1
 strip(D + 1.13, lower_head[0], NMOS_Y + 0.5)
@@ -379,7 +364,7 @@ contact(NCD_X + 0.64, NMOS_Y + 1.45)
 box("Metal1", NCD_X + 0.49, NMOS_Y + 1.3, en_b_x + 0.15, NMOS_Y + 1.6)
 strip(NCD_X + 1.13, RAIL, NMOS_Y)
 via1(en_b_x, NMOS_Y + 1.45)
-stub("en_b", en_b_x, NMOS_Y + 1.35)
+cell.stub("en_b", en_b_x, NMOS_Y + 1.35, HEIGHT)
 
 for x in (SA, SB, SC):
     column(x)
@@ -425,7 +410,7 @@ strip(O3 + 1.03, NMOS_Y + 1.4, PMOS_Y)
 ready_x = O3 + 1.9
 box("Metal1", O1 + 1.05, NMOS_Y + 1.4, ready_x + 0.15, NMOS_Y + 1.7)
 via1(ready_x, NMOS_Y + 1.55)
-stub("ready", ready_x, NMOS_Y + 1.45)
+cell.stub("ready", ready_x, NMOS_Y + 1.45, HEIGHT)
 
 cell.device("ntap1", {"w": f"{O3 + 1.18 - SA:.2f}u", "l": "1u"}, SA, TAP_Y)
 box("Metal1", O3 + 0.8, TAP_Y + 0.17, O3 + 3.5, TAP_Y + 0.83)

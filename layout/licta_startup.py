@@ -32,47 +32,24 @@ PMOS = "pmosHV"
 NMOS = "nmosHV"
 
 cell = kit.Cell("licta_startup")
-
-
-# source and drain strip centres of a one-finger device
-def left(x):
-    return x + 0.15
-
-
-def right(x, length):
-    return x + length + 0.53
-
-
-def strip(x, y1, y2, width=0.16):
-    cell.box("Metal1", x - width / 2, y1, x + width / 2, y2)
+strip = cell.strip
+via1 = cell.via1
+left = kit.left_strip
+right = kit.right_strip
 
 
 def metal2(x, y1, y2, width=0.26):
     cell.box("Metal2", x - width / 2, y1, x + width / 2, y2)
 
 
-def via1(x, y):
-    cell.via_stack("Metal1", "Metal2", x, y)
-
-
 def gate_contact(x, y):
     cell.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def stub(name, x, y):
-    """Port stub centred on x, from y up to the top edge."""
-    cell.box("Metal2", x - 0.25, y, x + 0.25, HEIGHT)
-    cell.pin("Metal2", name, x - 0.25, HEIGHT - 1.0, x + 0.25, HEIGHT)
 
 
 # --------------------------------------------------------------------------
 # Rails and wells
 # --------------------------------------------------------------------------
-cell.pin("Metal1", "vss", 0, 0, WIDTH, RAIL)
-cell.box("Metal2", 0, 0, WIDTH, RAIL)
-for x in range(4, int(WIDTH), 8):
-    cell.via_stack("Metal1", "Metal2", x, RAIL / 2, rows=3, columns=8)
-cell.pin("Metal1", "vdd", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
+cell.rails(WIDTH, HEIGHT, range(4, int(WIDTH), 8), rows=3, columns=8)
 
 cell.device("ntap1", {"w": "8u", "l": "1u"}, 23.0, 18.5)
 cell.device("ntap1", {"w": "6u", "l": "1u"}, 37.0, 18.5)
@@ -113,7 +90,7 @@ cell.box("GatPoly", x + 2.5, y + 10.1, x + 4.34, y + 10.8)
 gate_contact(x + 3.45, y + 10.5)
 cell.box("Metal1", x + 3.2, y + 10.3, x + 3.7, y + 10.7)
 via1(x + 3.45, y + 10.5)
-stub("pg", x + 3.45, y + 10.3)
+cell.stub("pg", x + 3.45, y + 10.3, HEIGHT)
 
 # --------------------------------------------------------------------------
 # Mk and Msw, kick path from vdd into ng
@@ -124,7 +101,7 @@ cell.box("GatPoly", x + 1.84, K_BUS[0] - 0.1, x + 2.34, y - 0.1)
 gate_contact(x + 2.09, sum(K_BUS) / 2)
 cell.box("Metal1", left(x) - 0.15, y, left(x) + 0.15, y + 1.2)
 via1(left(x), y + 1.0)
-stub("ng", left(x), y + 0.75)
+cell.stub("ng", left(x), y + 0.75, HEIGHT)
 
 ks = right(x, 2.0)
 x, y = MSW
@@ -151,7 +128,7 @@ cell.box("GatPoly", x + 0.34, y + 1.1, x + 0.94, y + 1.7)
 gate_contact(off, y + 1.45)
 cell.box("Metal1", off - 0.15, y + 1.28, off + 0.15, y + 1.62)
 via1(off, y + 1.45)
-stub("off", off, y + 1.35)
+cell.stub("off", off, y + 1.35, HEIGHT)
 
 # The off stub stands over Mr, away from ng, and a short branch feeds Msw.
 cell.box("Metal2", gate - 0.13, 7.3, off, 7.6)
@@ -210,6 +187,6 @@ strip(left(d), RAIL, NMOS_Y)
 x = (right(d, 0.5) + right(d, 0.6)) / 2
 cell.box("Metal1", x - 0.15, NMOS_Y + 0.5, x + 0.15, PMOS_Y + 1.0)
 via1(x, sum(GATE_WIRE) / 2)
-stub("started", x, GATE_WIRE[0] - 0.1)
+cell.stub("started", x, GATE_WIRE[0] - 0.1, HEIGHT)
 
 cell.write(kit.output_path("build/gds/licta_startup.gds"))

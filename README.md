@@ -117,6 +117,12 @@ the ranges (ss with bcs passives at 3.6 V, ff with wcs or typical passives at
 3.0 V) from a configuration that it writes under build/crossings. Its results
 are recorded in doc/design_review.rst.
 
+signoff notes that the operating points of the bias, drift and off benches
+converge only through ngspice's transient fallback. Those benches hold en low
+for the first microsecond, so every node starts from the power-down state,
+where each node is held at a rail or is one of the few inner nodes of switched-off
+stacks listed in doc/design_review.rst (section 4).
+
 The simulated netlist of the drawn top cell is Magic's extraction with Q1's
 self-heating switched off (tcl/quiet_q1.tcl, `make pex`), as in the
 schematic, because the kit's npn13G2 thermal node stalls the solver (doc/failures.rst,
