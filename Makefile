@@ -32,11 +32,11 @@ layout: $(LAYOUT)
 # each leaf loads the kit's PCell library, which writes its modules into TMPDIR
 build/gds/%.gds: layout/%.py layout/kit.py
 	@mkdir -p build/gds build/tmp/$*
-	TMPDIR=$(abspath build/tmp/$*) $(PYTHON) layout/$*.py $@
+	TMPDIR=build/tmp/$* $(PYTHON) layout/$*.py $@
 
 build/gds/licta.gds: layout/licta.py layout/kit.py $(CELLS:%=build/gds/%.gds)
 	@mkdir -p build/tmp/licta
-	TMPDIR=$(abspath build/tmp/licta) $(PYTHON) layout/licta.py $@
+	TMPDIR=build/tmp/licta $(PYTHON) layout/licta.py $@
 
 # Magic's extraction of the top cell with Q1's self-heating off, which
 # signoff/licta.toml simulates; licta_layout judges Magic's own

@@ -227,8 +227,11 @@ the same verdicts, with leg currents within 1.2% of these.
 4 Nodes that float in power-down
 ================================
 
-Every other node is held at a rail in power-down. The nodes below are left
-floating or are held only weakly, for the reason given.
+The list below was made by reading each leaf's netlist for the state of
+every node with en low, not by a simulation of each node. Every node not
+listed is driven or held at a rail in power-down. The nodes below are left
+floating or are held only weakly, for the reason given; rt and nr were seen
+at about 0.1 V in a scratch transient of the off bench at fast_hot.
 
 .. list-table::
    :header-rows: 1

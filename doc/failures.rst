@@ -78,8 +78,9 @@ between ready and the clamps in any case.
 
 Fix: cmp reaches the gate through two small inverters, the copies run
 through cascodes biased from pc, and the clamp delay is an RC stage (next
-note). ready_guard is now 49 ns at the worst point of fast_hot and 52 to
-145 ns elsewhere on the schematics.
+note). ``signoff run signoff/licta.toml`` on the schematics then gave
+ready_guard of 49 ns at the worst point of fast_hot and 52 to 145 ns
+elsewhere.
 
 5 The clamp stage pulled off below vss
 ======================================
@@ -125,14 +126,16 @@ Cause: in power-down the monitor's switch is open and its sink has no bias,
 so its output node sv floated near mid-supply (1.56 V at fast_hot) and both
 of its inverters conducted.
 
-Fix: an NMOS on off (Nvh) holds sv at vss in power-down. off_current is now
-4.3 nA at fast_hot and 125 C.
+Fix: an NMOS on off (Nvh) holds sv at vss in power-down. ``signoff sim
+signoff/licta.toml off --corner fast_hot --at temp=125`` on the schematics
+then gave 4.3 nA.
 
 8 The extracted Q1 lost its self-heating flag
 =============================================
 
-Seen when the first extracted top cell was simulated: 14 of 40 mismatch
-samples at tt stopped at their first time point ("Timestep too small",
+Seen when the first extracted top cell was simulated (``signoff sim`` of
+the mismatch bench at tt, 40 samples, from a trial configuration under
+build/): 14 of 40 samples stopped at their first time point ("Timestep too small",
 trouble with Q1, after "The temperature limiting function received NaN"),
 and leg_current_drawn failed at tt in signoff/licta_layout.toml.
 

@@ -14,13 +14,13 @@ proc case {name} { return [file join $::cases $name] }
 test netlist-1.1 {flattening prefixes inner nets and keeps ports} -body {
     set flat [::licta::netlist::flatten [::licta::netlist::read [case hier.spice]] top]
     join [lmap line [dict get $flat lines] {join $line}] \n
-} -result {Xxone_XM1 n1 in vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-Xxone_XM2 n1 in vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
-Xxone_XR1 n1 xone_mid vss rhigh w=0.5e-6 l=10e-6 m=1 b=0
+} -result {Xxone_XM1 n1 in vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+Xxone_XM2 n1 in vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+Xxone_XR1 n1 xone_mid vss rhigh w=0.5e-6 l=10e-6 b=0
 Xxone_XC1 xone_mid vss cparasitic C=2f
-Xxtwo_XM1 out n1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-Xxtwo_XM2 out n1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
-Xxtwo_XR1 out xtwo_mid vss rhigh w=0.5e-6 l=10e-6 m=1 b=0
+Xxtwo_XM1 out n1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+Xxtwo_XM2 out n1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+Xxtwo_XR1 out xtwo_mid vss rhigh w=0.5e-6 l=10e-6 b=0
 Xxtwo_XC1 xtwo_mid vss cparasitic C=2f
 C9 out in 0.5f}
 

@@ -417,6 +417,7 @@ C {lab_pin.sym} 2060 100 0 0 {name=l105 sig_type=std_logic lab=started}
 C {lab_pin.sym} 2100 70 2 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 100 2 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 130 2 0 {name=l108 sig_type=std_logic lab=nd}
+T {NAND4 pull-up, started} 2170 80 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 300 0 0 {name=AP3
 w=1u
 l=0.5u
@@ -429,6 +430,7 @@ C {lab_pin.sym} 2060 300 0 0 {name=l109 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 2100 270 2 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 300 2 0 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 330 2 0 {name=l112 sig_type=std_logic lab=nd}
+T {NAND4 pull-up, en_i} 2170 280 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 500 0 0 {name=AP4
 w=1u
 l=0.5u
@@ -441,6 +443,7 @@ C {lab_pin.sym} 2060 500 0 0 {name=l113 sig_type=std_logic lab=so}
 C {lab_pin.sym} 2100 470 2 0 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 500 2 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 530 2 0 {name=l116 sig_type=std_logic lab=nd}
+T {NAND4 pull-up, so} 2170 480 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 700 0 0 {name=AN1
 w=1u
 l=0.6u
@@ -466,6 +469,7 @@ C {lab_pin.sym} 2060 900 0 0 {name=l121 sig_type=std_logic lab=started}
 C {lab_pin.sym} 2100 870 2 0 {name=l122 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 2100 930 2 0 {name=l123 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 2100 900 2 0 {name=l124 sig_type=std_logic lab=vss}
+T {series stack, rated L} 2170 880 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1100 0 0 {name=AN3
 w=1u
 l=0.6u
@@ -478,6 +482,7 @@ C {lab_pin.sym} 2060 1100 0 0 {name=l125 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 2100 1070 2 0 {name=l126 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 2100 1130 2 0 {name=l127 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 2100 1100 2 0 {name=l128 sig_type=std_logic lab=vss}
+T {series stack, rated L} 2170 1080 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1300 0 0 {name=AN4
 w=1u
 l=0.6u
@@ -490,6 +495,7 @@ C {lab_pin.sym} 2060 1300 0 0 {name=l129 sig_type=std_logic lab=so}
 C {lab_pin.sym} 2100 1270 2 0 {name=l130 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 2100 1330 2 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1300 2 0 {name=l132 sig_type=std_logic lab=vss}
+T {series stack, rated L} 2170 1280 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1500 0 0 {name=DP
 w=1u
 l=0.5u

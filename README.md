@@ -126,8 +126,8 @@ stacks listed in doc/design_review.rst (section 4).
 The simulated netlist of the drawn top cell is Magic's extraction with Q1's
 self-heating switched off (tcl/quiet_q1.tcl, `make pex`), as in the
 schematic, because the kit's npn13G2 thermal node stalls the solver (doc/failures.rst,
-note 2). With it on, 14 of 40 mismatch samples stopped at their first time
-point.
+note 2). In a trial run of the mismatch bench on the first extracted top
+cell with it on, 14 of 40 samples stopped at their first time point.
 
 ## 4 Tools
 
