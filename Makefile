@@ -11,9 +11,11 @@ CONFIG  := signoff/licta.toml
 LAYOUT_CONFIG := signoff/licta_layout.toml
 XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pex picture bias test signoff crossings clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlist layout pex bias
+.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings clean
+
+all: netlist layout pex lef model bias
 
 netlist: $(NETLIST)
 
@@ -49,20 +51,58 @@ build/pex/licta.spice: build/gds/licta.gds build/netlist/licta.spice tcl/quiet_q
 	signoff extract build/pex/licta_layout.toml licta
 	tclsh tcl/quiet_q1.tcl build/extracted/licta.spice $@
 
+# Magic's abstract of the top cell, run in its own folder for its log
+lef: build/lef/licta.lef
+
+build/lef/licta.lef: build/gds/licta.gds layout/lef.tcl
+	@mkdir -p build/lef/magic
+	cd build/lef/magic && GDS=$(abspath $<) LEF=$(abspath $@) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lef.tcl) < /dev/null > lef.log 2>&1 \
+		|| { tail -n 5 lef.log; rm -f $(abspath $@); exit 1; }
+	@grep -q '^END LIBRARY' $@ || { echo "no LEF in $@"; rm -f $@; exit 1; }
+
+# the Verilog-A model that signoff/licta.toml loads into every run
+model: build/model/licta.osdi
+
+build/model/licta.osdi: model/licta.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# the datasheet's curves from the extracted circuit's bench tables, then
+# the layout picture; gnuplot comes from Debian's gnuplot-nox
+PLOT_CORNERS := tt slow_cold fast_hot
+GNUPLOT      := gnuplot -e "set encoding utf8"
+
+plots: netlist layout pex model picture build/distribution/histogram.txt
+	command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	@mkdir -p build/plots
+	for corner in $(PLOT_CORNERS); do \
+		signoff sim $(CONFIG) drift --corner $$corner --out build/plots/$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) enable --corner tt --at vdd=3.3 --at temp=27 --out build/plots/enable
+	$(GNUPLOT) -e "output='doc/leg_temperature.png'" \
+		$(foreach corner,$(PLOT_CORNERS),-e "$(corner)='build/plots/$(corner)/spec/drift/$(corner)/drift.txt'") \
+		doc/plots/leg_temperature.gp
+	$(GNUPLOT) -e "output='doc/enable.png'" \
+		-e "table='$$(ls build/plots/enable/spec/enable/*/enable.txt)'" doc/plots/enable.gp
+	$(GNUPLOT) -e "output='doc/distribution.png'" -e "table='build/distribution/histogram.txt'" \
+		-e "width=$$(awk 'NR > 1 && !/^#/ { print $$1 - previous; exit } !/^#/ { previous = $$1 }' build/distribution/histogram.txt)" \
+		doc/plots/distribution.gp
+
 # the committed layout picture, made from the GDS
 picture: build/gds/licta.gds
 	$(PYTHON) layout/picture.py $< doc/layout.png
 
-bias: netlist layout pex
+bias: netlist layout pex model
 	signoff sim $(CONFIG) bias --corner tt
 
-signoff: netlist layout pex
+signoff: netlist layout pex lef model
 	signoff run $(CONFIG)
 	signoff run $(LAYOUT_CONFIG)
 
 # SIGNOFF FAIL and ERROR exit non-zero; OPEN is accepted with the pending list
 # shown. Both configurations run even when the first fails.
-test: netlist layout pex
+test: netlist layout pex lef model
 	tclsh tests/all.tcl
 	@mkdir -p build
 	@status=0; for config in $(CONFIG) $(LAYOUT_CONFIG); do \
