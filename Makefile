@@ -13,7 +13,7 @@ XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xsch
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings clean
+.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare clean
 
 all: netlist layout pex lef model bias
 
@@ -124,6 +124,14 @@ crossings: netlist
 		signoff sim build/crossings/licta.toml bias enable off --corner $$corner \
 			--out build/crossings/$$corner; \
 	done | tee build/crossings/results.txt
+
+# 200 mismatch samples of the extracted licta beside the hand estimate of
+# their terms; CORES=N limits the cores that signoff uses
+mismatch-compare: netlist pex model
+	signoff sim $(CONFIG) mismatch --corner tt --samples 200 --out build/mismatch_compare $(if $(CORES),-j $(CORES))
+	tclsh tcl/mismatch_estimate.tcl build/netlist/licta.spice build/mismatch_compare/estimate
+	set -o pipefail; tclsh tcl/mismatch_compare.tcl build/mismatch_compare \
+		build/mismatch_compare/estimate/estimate.txt 200 | tee build/mismatch_compare/compare.txt
 
 clean:
 	rm -rf build

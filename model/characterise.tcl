@@ -148,12 +148,14 @@ proc ::licta::model::mirror_points {circuits core} {
 # Enable cycles of a netlist
 # --------------------------------------------------------------------------
 
-# one enable cycle: settle, ready, final legs, supply on and off
+# one enable cycle: settle, ready, final legs, supply on, and off from 24 us
+# after the disable edge as in the off bench, because the supply current
+# still falls slowly tens of microseconds after the edge
 proc ::licta::model::cycle {name circuit instance {temp ""}} {
     variable legs
     set control {}
     if {$temp ne ""} { lappend control "option temp=$temp" }
-    lappend control "tran 2n 8u" "let supply = -i(vdd)" \
+    lappend control "tran 2n 40u" "let supply = -i(vdd)" \
         "wrdata $name.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) supply"
     set body [join [list \
         "Vdd     vdd   0 {vdd}" \
@@ -174,7 +176,7 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
     }
     dict set figures leg [expr {$sum / [llength $legs]}]
     dict set figures supply_on [::licta::wave::mean $time [dict get $table supply] 5.4e-6 5.9e-6]
-    dict set figures supply_off [::licta::wave::mean $time [dict get $table supply] 0.5e-6 0.9e-6]
+    dict set figures supply_off [::licta::wave::mean $time [dict get $table supply] 30e-6 40e-6]
     return $figures
 }
 
@@ -213,6 +215,8 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
         puts [format "model_%s = %.6g" $name [dict get $model $name]]
         puts [format "circuit_%s = %.6g" $name [dict get $circuit $name]]
     }
+    puts [format "model_off_na = %.6g" [expr {1e9 * [dict get $model supply_off]}]]
+    puts [format "circuit_off_na = %.6g" [expr {1e9 * [dict get $circuit supply_off]}]]
     dict for {name value} $residuals { puts [format "%s = %.6g" $name $value] }
     foreach name {vbe0 a1 r10 b1 k vknee tau tau_ready ioff0 ioff_tk overhead} {
         puts [format "card_%s = %.6g" $name [dict get $parameters $name]]
