@@ -168,23 +168,35 @@ were read against the sign-off command's rules.
      - A fault that patched only the schematic was not simulated once the
        layout was.
      - high
-     - r1_lengths_swapped patches layout/licta_core.py and the schematic
-       together and rebuilds both.
-     - faults check of signoff/licta.toml: caught by leg_current_typ
-       (7.14 uA)
+     - Each circuit fault patches layout/licta_core.py and the schematic
+       together and rebuilds both. The second, n2_narrow, draws N2 at half
+       the width of N1, which the model's equations do not hold.
+     - faults check of signoff/licta.toml: r1_lengths_swapped caught by
+       leg_current_typ (7.14 uA), n2_narrow by model_agreement (15 to 28%
+       at tt)
    * - P4
      - The model's error was zero by construction.
      - medium
-     - Not built yet: the model comes with its characterisation bench.
-     - listed in signoff/pending (model, licta:spec:model_agreement)
+     - The model bench takes VBE and R1 from Q1 and the R1 string alone at
+       -25, 0, 50 and 100 C, k and vknee from the leg mirror alone, and
+       settling and leakage from enable cycles of the whole circuit at 0
+       and 100 C. It judges the model at -40, 27 and 125 C and prints each
+       fit's residual.
+     - model bench, row model_agreement at every corner and temperature:
+       at most 1.16% (slow_cold, -40 C)
    * - P5
      - The mismatch estimate's core terms were set against a figure with
        one more term.
      - medium
-     - Not built yet. The mismatch bench already prints the core arm
-       current through R1 (core_arm_ua, sigma 0.082 uA in the 200-sample
-       run) for the comparison.
-     - listed in signoff/pending (mismatch_estimate)
+     - tcl/mismatch_estimate.tcl sums each device's draw over every node
+       it moves before the root-sum-square, and sets the core terms
+       against the core arm current through R1 and the pair terms against
+       every leg pair. One leg's sigma comes out 1.13 times the core terms
+       in the estimate and 1.14 to 1.17 times in the Monte Carlo run, less
+       than the 1.24 to 1.43 that the finding gave.
+     - ``make mismatch-compare``: every figure within the 2-sigma band of a
+       200-sample sigma (ratios 0.976 to 1.056), recorded in the datasheet,
+       section 10
 
 3 Crossings
 ===========
@@ -268,15 +280,32 @@ The reviewers also noted the items below, which are not faults.
    * - hv gates are rated for 3.3 V at 27 C, and the supply reaches 3.6 V
      - No change is possible without easing the specification. Every hv
        device is at the rated length or longer (0.6 um NMOS, 0.5 um PMOS),
-       and the datasheet is to state the case.
+       and the datasheet states the case in section 8.
    * - Drift null near 80 to 85% rhigh
      - With the measured VBE of Q1 and the kit's coefficients the least
        worst drift is at 78% rhigh by resistance. R1 is 78.4% rhigh
        (56.8 of 72.5 kohm), and drift_typ is 2.07% at tt.
    * - Leg-pair mismatch about 1.5% for 3 sigma
-     - Each pair of legs has a sigma of 0.36% to 0.41% (about 1.2% for
+     - Each pair of legs has a sigma of 0.38% to 0.41% (about 1.2% for
        3 sigma) in the 200-sample run. The row takes the pair furthest
-       apart in each sample, which gives 1.90%.
+       apart in each sample, which gives 1.90%. The hand estimate gives
+       1.17% for 3 sigma, because the leg PMOS runs at a gm/I of 3.6 per
+       volt at 10 uA, not the 5 per volt of the plan.
+   * - The kit's resistor mismatch draws have a mean of one sigma
+     - The kit draws each rhigh and rppd unit's mismatch as gauss(1, 1),
+       so every unit sits one sigma of its own mismatch high on average.
+       The Monte Carlo mean of the core arm current is 9.915 uA against
+       10.033 uA at the nominal operating point of the schematic (-1.18%,
+       -1.17% predicted from the draws). The sigma is not affected. Any
+       mean from a mismatch or distribution run carries this shift, which
+       the datasheet states in section 9.
+   * - Routing above the cell
+     - The LEF abstract obstructs Metal5 and the top metals only over the
+       MIM capacitors, because Magic's abstract follows the drawn metal. A
+       router could run a switching net above pg, ng and pc. The datasheet
+       (section 13) asks the integrator to keep switching nets off the
+       cell on Metal5 and above. Painting obstructions over the whole cell
+       in layout/lef.tcl left the LEF unchanged and was dropped.
    * - Run time
      - A whole ``signoff run signoff/licta.toml`` on the extracted top cell
        took 296 s on 8 cores, and ``signoff/licta_layout.toml`` 19 s.

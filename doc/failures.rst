@@ -10,7 +10,7 @@ Each note gives the failing case, its cause and the fix, with the run that
 showed it.
 
 1 Ready fell after a leg had moved on the disable edge
-=====================================================
+======================================================
 
 Seen in a scratch transient of the whole circuit at tt, slow_cold and
 fast_hot, before the schematics were drawn. On the falling enable edge a leg
@@ -198,3 +198,64 @@ its script.
      - the off line crossed cmp, and the monitor outputs rose across it
      - Ncm placed above the tracks, so and sl routed on Metal3 below the
        cmp track (0.27 fF now)
+
+11 Model off current taken from the operating point
+===================================================
+
+Case: the first model bench took the disabled supply current before the
+enable edge, where the circuit starts from its operating point. At tt and
+27 C it read 7.6 pA, against 0.16 nA in the off bench
+(``signoff sim signoff/licta.toml model --corner tt``).
+
+Cause: after a disable edge the supply current still falls slowly tens of
+microseconds later (0.54 nA 2.5 us after the edge, 0.15 nA 32 us after), so
+the operating point is not the state that the off bench and a tester see.
+
+Fix: each enable cycle of the model bench runs to 40 us and takes the off
+current from 24 to 34 us after the disable edge, as the off bench does. The
+model now reads within a factor of 3 of the circuit's off current.
+
+12 Interpolation in integer arithmetic
+======================================
+
+Case: the model bench's crossing search returned 1 for a crossing at 1.5 in
+its tests (tests/model_fit.test, case fit-2.2).
+
+Cause: Tcl divides integers to an integer, and the test's values were
+integers.
+
+Fix: the crossing and the interpolation of the model bench divide in
+doubles.
+
+13 One distribution sample stopped
+==================================
+
+Case: in the first 300-sample run of tcl/distribution.tcl, seed 17 stopped
+with "timestep too small" in the transient that ngspice falls back to when
+the operating point does not converge.
+
+Cause: the disabled circuit's operating point fails its first Newton solve
+in every sample. Gmin stepping then failed in 66 of 300 samples, and 52 fell
+through to the transient fallback, which stopped for seed 17. Any small
+change of the options let that sample finish, so it is a fragile path of
+the solver, not a fault of a model.
+
+Fix: the distribution deck adds itl1=500 to the sign-off's options, and
+gmin stepping converges in every sample (0 of 340 fall back). The legs of
+nine samples that had used the fallback changed in the sixth digit at most.
+The sign-off's own mismatch run still reaches 13 of its 40 operating points
+through the fallback, and every one of its samples finishes.
+
+14 Full-cell obstructions in the LEF
+====================================
+
+Case: the LEF abstract obstructs Metal5 and the top metals only over the MIM
+capacitors, so a router could run a switching net above pg, ng and pc.
+
+Cause: Magic's ``lef write -hide`` obstructs the drawn metal of each layer.
+
+Fix: none in the abstract. Painting Magic's obstruction layers over the
+whole cell before ``lef write`` left the LEF unchanged, in the GDS-read cell
+as in a writable copy, so the attempt was dropped and the datasheet (section
+13) asks the integrator to keep switching nets off the cell on Metal5 and
+above.

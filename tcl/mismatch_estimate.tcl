@@ -359,7 +359,7 @@ proc ::licta::estimate::device_sigmas {kit given} {
             }
         }
         resistor {
-            # r3_cmc.va (the kit's R3 CMC source), "Statistical variation":
+            # the R3 CMC resistor model, section "Statistical variation":
             # with sw_mman=1, rsh * exp(0.01 nsmm_rsh smm_rsh / sqrt(m len wid)),
             # weff + nsmm_w smm_w / sqrt(m len), leff + nsmm_l smm_l / sqrt(m wid),
             # len and wid in um, the element's l and w when sw_mmgeo=0

@@ -1,0 +1,173 @@
+# ==========================================================================
+# stat_library.tcl  Process-plus-mismatch model library from the kit
+# ==========================================================================
+
+# The kit's _stat sections draw process variation only, its _mismatch sections
+# mismatch only, and loading both gives either no variation or a stopped
+# npn13G2. Each section written here is a _stat section whose model includes
+# are swapped for the files of the matching _mismatch section.
+
+namespace eval ::licta::stat_library {
+    namespace export section includes merge generate
+
+    # name  corner file  stat section  mismatch section  kept  swapped out  swapped in
+    variable groups {
+        mos_tt_process_mismatch cornerMOShv.lib mos_tt_stat mos_tt_mismatch
+            {sg13g2_moshv_stat.lib}
+            {sg13g2_moshv_mod.lib sg13g2_svaricaphv_mod.lib}
+            {sg13g2_moshv_mismatch.lib sg13g2_moshv_mod_mismatch.lib sg13g2_svaricaphv_mod_mismatch.lib}
+        res_typ_process_mismatch cornerRES.lib res_typ_stat res_typ_mismatch
+            {resistors_stat.lib}
+            {resistors_mod.lib}
+            {resistors_mod_mismatch.lib}
+        hbt_typ_process_mismatch cornerHBT.lib hbt_typ_stat hbt_typ_mismatch
+            {sg13g2_hbt_stat.lib}
+            {sg13g2_hbt_mod.lib}
+            {sg13g2_hbt_mod_mismatch.lib}
+    }
+}
+
+# --------------------------------------------------------------------------
+# Reading the kit's corner files
+# --------------------------------------------------------------------------
+
+proc ::licta::stat_library::read_file {path} {
+    if {![file readable $path]} {
+        error "kit file $path is missing"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# lines between ".LIB name" and ".ENDL name"
+proc ::licta::stat_library::section {path name} {
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split [read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2
+                    && [string equal -nocase [lindex $words 1] $name]} {
+                if {$found} {
+                    error "$path: section $name given twice"
+                }
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            if {[llength $words] > 1 && ![string equal -nocase [lindex $words 1] $name]} {
+                error "$path: section $name closed as [lindex $words 1]"
+            }
+            set inside 0
+            continue
+        }
+        if {$keyword eq ".lib"} {
+            error "$path: section $name holds a nested .lib"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "$path: no section $name"
+    }
+    if {$inside} {
+        error "$path: section $name has no .ENDL"
+    }
+    return $lines
+}
+
+# file names of a section's .include lines, in order
+proc ::licta::stat_library::includes {lines} {
+    set names {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.inc(lude)?\s+(\S+)} $line -> _ name]} {
+            lappend names [string trim $name {"'}]
+        }
+    }
+    return $names
+}
+
+# --------------------------------------------------------------------------
+# Merging one group
+# --------------------------------------------------------------------------
+
+# the stat section's parameters, its kept includes and the swapped-in files,
+# all with absolute paths into the kit
+proc ::licta::stat_library::merge {directory corner stat mismatch kept out in} {
+    set path [file join $directory $corner]
+    set stat_lines [section $path $stat]
+    set mismatch_lines [section $path $mismatch]
+
+    set expected [concat $kept $out]
+    if {[includes $stat_lines] ne $expected} {
+        error "$corner $stat includes {[includes $stat_lines]}, expected {$expected}"
+    }
+    if {[includes $mismatch_lines] ne $in} {
+        error "$corner $mismatch includes {[includes $mismatch_lines]}, expected {$in}"
+    }
+    foreach name [concat $kept $in] {
+        if {![file readable [file join $directory $name]]} {
+            error "kit file [file join $directory $name] is missing"
+        }
+    }
+
+    set body {}
+    foreach line $stat_lines {
+        if {![regexp -nocase {^\s*\.inc(lude)?\s} $line]} {
+            lappend body $line
+        }
+    }
+    foreach name [concat $kept $in] {
+        lappend body ".include [file join $directory $name]"
+    }
+    return $body
+}
+
+# --------------------------------------------------------------------------
+# Whole library
+# --------------------------------------------------------------------------
+
+proc ::licta::stat_library::generate {directory script} {
+    variable groups
+    set lines [list \
+        "* generated by $script from the kit's corner files in $directory" \
+        "* Each section is the kit's _stat section (process) with its model includes" \
+        "* replaced by those of the matching _mismatch section (mismatch)." \
+        ""]
+    foreach {name corner stat mismatch kept out in} $groups {
+        lappend lines "* $corner $stat, models of $mismatch" ".LIB $name"
+        lappend lines {*}[merge $directory $corner $stat $mismatch $kept $out $in]
+        lappend lines ".ENDL $name" ""
+    }
+    return [join $lines \n]
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {
+        if {[llength $argv] != 1} {
+            error "usage: tclsh tcl/stat_library.tcl OUTPUT.lib"
+        }
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "PDK_ROOT is not set"
+        }
+        set directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+        if {![file isdirectory $directory]} {
+            error "no model directory $directory"
+        }
+        set text [::licta::stat_library::generate $directory tcl/stat_library.tcl]
+        set target [lindex $argv 0]
+        file mkdir [file dirname $target]
+        set fh [open $target.tmp w]
+        puts $fh $text
+        close $fh
+        file rename -force $target.tmp $target
+    } message]} {
+        puts stderr "stat_library: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,1 @@
+* capacitors_stat.lib, empty for the library tests

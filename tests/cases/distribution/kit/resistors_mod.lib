@@ -1,0 +1,1 @@
+* resistors_mod.lib, empty for the library tests

@@ -1,0 +1,1 @@
+* resistors_mod_mismatch.lib, empty for the library tests

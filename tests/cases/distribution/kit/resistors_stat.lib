@@ -1,0 +1,1 @@
+* resistors_stat.lib, empty for the library tests

@@ -1,0 +1,1 @@
+* sg13g2_hbt_mod.lib, empty for the library tests

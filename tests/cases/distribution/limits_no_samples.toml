@@ -1,0 +1,4 @@
+[[spec]]
+name = "leg_mismatch"
+min = -3
+max = 3

@@ -75,7 +75,7 @@ which tighten the specification's where the design review asked.
 | on_current | at most 80 uA | 50.93 uA | tt | met, extracted |
 | core_loop_gain | at most 0.5 | 0.268 | fast_hot | met, extracted |
 | leg_current_drawn | 6.5 to 13.5 uA | 7.972 to 12.405 uA | slow_cold, fast_hot | met, extracted (licta_layout) |
-| model_agreement | at most 3% | none | | pending: no model yet |
+| model_agreement | at most 3% | 1.16% | slow_cold, -40 C | met, model against extracted |
 | ready_guard_margin | at least 20 ns | 50.4 ns | fast_hot, 125 C, 3.6 V | met, extracted |
 | ramp_ready_guard | at least 0 ns | 1091 ns | fast_hot, 10 us ramp | met, extracted |
 | mirror_headroom | at least 0.1 V | 0.151 V | slow_cold, 125 C, 3.0 V | met, extracted |
@@ -86,13 +86,23 @@ leg_mismatch takes, in each sample, the pair of the four legs that lies
 furthest apart, with its sign. A 200-sample run of the same bench at tt
 (`signoff sim signoff/licta.toml mismatch --corner tt --samples 200`) finished
 every sample and gave 1.90%. The drawn checks of signoff/licta_layout.toml
-found zero DRC errors and an LVS match on all six cells. Both planted faults
-are caught: R1's unit lengths swapped in the drawing and the schematic fail
-leg_current_typ (7.14 uA), and a vdd via left out of the top cell fails LVS.
+found zero DRC errors and an LVS match on all six cells, and the LEF
+abstract of licta (build/lef/licta.lef, `make lef`) passes its lef check.
+The three planted faults are caught: R1's unit lengths swapped in the
+drawing and the schematic fail leg_current_typ (7.14 uA), N2 drawn at half
+the width of N1 fails model_agreement (15 to 28% at tt), and a vdd via left
+out of the top cell fails LVS.
 
-signoff/pending lists what is not built yet: the Verilog-A model with its
-row model_agreement and its circuit fault, the Tcl mismatch estimate, the
-datasheet and the porting note.
+The Verilog-A model (model/licta.va) takes its parameters at each corner
+from runs of Q1, R1 and the leg mirror alone at -25, 0, 50 and 100 C and
+from enable cycles of the whole circuit at 0 and 100 C (model/characterise.tcl,
+the model bench), and is judged against the extracted circuit at -40, 27
+and 125 C, where nothing is fitted. The datasheet (doc/datasheet.rst) gives
+the model's card, the fault-free current distribution, the mismatch estimate
+against the Monte Carlo run and the IDDQ window for the tester, and
+doc/porting.rst says what changed from the published cell.
+
+signoff/pending lists what is not done yet.
 
 ## 3 Set-up
 
@@ -103,12 +113,24 @@ Two commands cover normal use.
 | `make` | netlists the schematics into build/netlist, draws every cell into build/gds, extracts the top cell into build/pex and runs the typical bias bench |
 | `make test` | CI's test: the build, the Tcl tests, then `signoff run` on signoff/licta.toml and signoff/licta_layout.toml, with the pending list printed |
 
+Longer runs, whose results are recorded in the datasheet, have their own
+targets.
+
+| Command | What it does |
+|---|---|
+| `make mismatch-compare` | 200 mismatch samples at tt beside the hand estimate of tcl/mismatch_estimate.tcl, about 12 minutes on 2 cores (`CORES=2`) |
+| `make distribution` | the process-plus-mismatch run of the extracted licta at 27 C and 3.3 V, 300 samples |
+| `make plots` | the datasheet's curves from the drift, enable and distribution tables, and the layout picture |
+| `make lef`, `make model` | the LEF abstract and the compiled Verilog-A model, also built by `make test` |
+
 One bench at one corner runs as `signoff sim signoff/licta.toml BENCH --corner tt`.
 The plain decks in benches/ are bias, drift, enable, ramp, compliance and off.
 loop, mismatch, operating and coupling are command benches in tcl/ that read
 the flat extracted licta, because they reach inner nodes or devices (the
 core loop, the ammeter at R1, the leg mirror's vdsat and the comparator sink,
-the coupling capacitors). The Tcl scripts that form figures from the benches'
+the coupling capacitors). The model bench, model/characterise.tcl, is a
+command bench too, because it runs blocks of the schematic beside the
+extracted circuit and the compiled model. The Tcl scripts that form figures from the benches'
 tables are tested by `tclsh tests/all.tcl` on tables and netlists with known
 answers in tests/cases.
 
@@ -142,6 +164,8 @@ Licta needs the tools below, all found on PATH, and the IHP SG13G2 kit in
 | Python with KLayout's module ($PYTHON_EXE) | the drawing scripts and the layout picture |
 | KLayout, Magic, Netgen | DRC, extraction and LVS, through signoff |
 | tclsh with tcltest | measurement scripts and their tests |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots, installed by `make plots` when missing |
 | make, patch, bash | the build and the planted faults |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
