@@ -94,12 +94,7 @@ proc ::licta::estimate::word {statement index} {
 
 # statements with continuations joined; * lines and ; tails are comments
 proc ::licta::estimate::statements {path} {
-    if {![file readable $path]} {
-        error "kit library $path is missing"
-    }
-    set fh [open $path r]
-    set data [read $fh]
-    close $fh
+    set data [::licta::table::slurp $path "kit library"]
     set joined {}
     foreach line [split $data \n] {
         set cut [string first ";" $line]

@@ -7,6 +7,8 @@
 # npn13G2. Each section written here is a _stat section whose model includes
 # are swapped for the files of the matching _mismatch section.
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval ::licta::stat_library {
     namespace export section includes merge generate
 
@@ -32,13 +34,7 @@ namespace eval ::licta::stat_library {
 # --------------------------------------------------------------------------
 
 proc ::licta::stat_library::read_file {path} {
-    if {![file readable $path]} {
-        error "kit file $path is missing"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
+    return [::licta::table::slurp $path "kit file"]
 }
 
 # lines between ".LIB name" and ".ENDL name"

@@ -11,14 +11,20 @@ proc ::licta::table::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# {line-number fields} for each non-blank line of a file
-proc ::licta::table::rows {path what} {
+# a whole file; $what names it in the error
+proc ::licta::table::slurp {path what} {
     if {![file readable $path]} {
         error "$what $path is missing"
     }
     set fh [open $path r]
     set data [read $fh]
     close $fh
+    return $data
+}
+
+# {line-number fields} for each non-blank line of a file
+proc ::licta::table::rows {path what} {
+    set data [slurp $path $what]
     set rows {}
     set number 0
     foreach line [split $data \n] {
