@@ -256,8 +256,7 @@ statistical section takes the mismatch models. The run checks that both
 kinds of variation are present, and every sample finished. It adds
 itl1=500 to the sign-off's solver options, so that every operating point
 converges by gmin stepping. In nine trial samples this changed the legs
-in the sixth digit at most. The results are
-in the next table.
+in the sixth digit at most. The results are in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +284,13 @@ in the next table.
      - 9.976
 
 The sigma is 6.7% of the mean, so mean +- 3 sigma spans 7.83 to 11.79 uA.
-The distribution leans to high currents: 5 of the 1200 single legs lie above
-mean + 3 sigma and none below mean - 3 sigma, and the highest sample lies
+The distribution leans to high currents. 8 of the 1200 single legs lie
+above mean + 3 sigma and none below mean - 3 sigma, and the highest lies
 4.0 sigma above the mean. R1 sets the spread, because the kit's rhigh sheet
 resistance varies by far more than VBE. The mean lies 1.0% below the typical
 9.909 uA, because the kit draws each resistor's mismatch with a mean of one
 sigma, so every sample's R1 is slightly high on average ("Licta design
-review table", section 5).
+review table", section 5). The mismatch-only samples alone sit 0.9% low.
 
 Within each sample the legs differ by mismatch alone, since process moves
 all four together. Pooled over the six pairs, a leg pair differs by 1.17%
@@ -515,8 +514,8 @@ less circuit, ``signoff run``, model bench).
 The model reads 0.4 to 1.2% high at every point, and the error grows
 towards the cold end. The source of this offset was not traced. Its settling and ready
 times agree with the circuit's within 1.5%, except settling at fast_hot and
-125 C (0.270 us against 0.235 us). Its off current is within a factor of 3
-of the circuit's. A slip outside the equations shows up here: N2 drawn at
+125 C (0.270 us against 0.235 us). Its off current reads 0.35 to 1.44 times
+the circuit's. A slip outside the equations shows up here: N2 drawn at
 half the width of N1 moves the circuit by 15 to 28% and not the model
 (planted fault n2_narrow).
 

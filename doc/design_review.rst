@@ -307,5 +307,7 @@ The reviewers also noted the items below, which are not faults.
        cell on Metal5 and above. Painting obstructions over the whole cell
        in layout/lef.tcl left the LEF unchanged and was dropped.
    * - Run time
-     - A whole ``signoff run signoff/licta.toml`` on the extracted top cell
-       took 296 s on 8 cores, and ``signoff/licta_layout.toml`` 19 s.
+     - In CI on a clean clone, ``signoff run signoff/licta.toml`` on the
+       extracted top cell spent 384 s on its rows and 317 s on its two
+       circuit faults on 8 cores, with the model bench in both, and the
+       whole of ``make test`` took 722 s.
