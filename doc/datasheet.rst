@@ -253,10 +253,8 @@ tcl/distribution.tcl and records its summary in doc/distribution.txt). The
 kit's statistical and mismatch sections cannot simply be loaded together, so
 tcl/stat_library.tcl generates a library from the kit's files in which each
 statistical section takes the mismatch models. The run checks that both
-kinds of variation are present, and every sample finished. It adds
-itl1=500 to the sign-off's solver options, so that every operating point
-converges by gmin stepping. In nine trial samples this changed the legs
-in the sixth digit at most. The results are in the next table.
+kinds of variation are present, and every sample finished with its
+operating point found by gmin stepping. The results are in the next table.
 
 .. list-table::
    :header-rows: 1

@@ -240,11 +240,14 @@ through to the transient fallback, which stopped for seed 17. Any small
 change of the options let that sample finish, so it is a fragile path of
 the solver, not a fault of a model.
 
-Fix: the distribution deck adds itl1=500 to the sign-off's options, and
-gmin stepping converges in every sample (0 of 340 fall back). The legs of
-nine samples that had used the fallback changed in the sixth digit at most.
-The sign-off's own mismatch run still reaches 13 of its 40 operating points
-through the fallback, and every one of its samples finishes.
+Fix: the distribution deck runs with itl1=500, and gmin stepping converges
+in every sample (0 of 340 fall back). The legs of nine samples that had used
+the fallback changed in the sixth digit at most. The sign-off's own mismatch
+run had reached 13 of its 40 operating points, and the bias, drift and off
+benches theirs, through the same fallback. Both configurations now set
+itl1=500, and the bias, drift and off benches at the three corners gave the
+same figures in every printed digit with no fallback
+(``signoff sim signoff/licta.toml BENCH --corner CORNER``).
 
 14 Full-cell obstructions in the LEF
 ====================================

@@ -605,12 +605,7 @@ proc ::licta::distribution::main {arguments} {
         require_file [file join [kit] osdi $module.osdi] "OSDI file"
     }
 
-    # The disabled circuit's operating point needs more than ngspice's 100 DC
-    # iterations a gmin step. At 100, 52 of 300 samples fell through to
-    # the transient operating point, and seed 17 stopped there with NaN on
-    # every node; at 500, gmin stepping converges and the other legs agree
-    # with the fallback's to 1e-6.
-    set options "[spice_options [file join $root signoff licta.toml]] itl1=500"
+    set options [spice_options [file join $root signoff licta.toml]]
     set limits [row_limits [file join $root signoff licta.limits.toml] leg_mismatch]
     set window [bias_window [file join $root benches bias.sp]]
     set count [dict get $settings -samples]

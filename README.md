@@ -145,11 +145,12 @@ the ranges (ss with bcs passives at 3.6 V, ff with wcs or typical passives at
 3.0 V) from a configuration that it writes under build/crossings. Its results
 are recorded in doc/design_review.rst.
 
-signoff notes that the operating points of the bias, drift and off benches
-converge only through ngspice's transient fallback. Those benches hold en low
-for the first microsecond, so every node starts from the power-down state,
-where each node is held at a rail or is one of the few inner nodes of switched-off
-stacks listed in doc/design_review.rst (section 4).
+Every bench holds en low for the first microsecond, so every node starts
+from the power-down state, where each node is held at a rail or is one of
+the few inner nodes of switched-off stacks listed in doc/design_review.rst
+(section 4). That operating point needs more than ngspice's 100 DC
+iterations a gmin step, so both configurations set itl1=500, and every
+bench reaches it by gmin stepping rather than by the transient fallback.
 
 The simulated netlist of the drawn top cell is Magic's extraction with Q1's
 self-heating switched off (tcl/quiet_q1.tcl, `make pex`), as in the
