@@ -228,7 +228,7 @@ each leg's mirror PMOS and cascode is held at vdd, and the ready detector's
 sink resistor is switched off. Every node has a defined level, and no DC
 path crosses the supply. The disabled supply current falls slowly after the
 disable edge, so the off bench takes it from 24 to 34 us after the edge. It
-is 0.16 nA at tt and 27 C and 3.49 nA at fast_hot and 125 C (``signoff
+is 0.039 nA at tt and 27 C and 3.49 nA at fast_hot and 125 C (``signoff
 run``, off bench).
 
 8 Gate rating at 3.6 V
@@ -285,7 +285,9 @@ The sigma is 6.7% of the mean, so mean +- 3 sigma spans 7.83 to 11.79 uA.
 The distribution leans to high currents. 8 of the 1200 single legs lie
 above mean + 3 sigma and none below mean - 3 sigma, and the highest lies
 4.0 sigma above the mean. R1 sets the spread, because the kit's rhigh sheet
-resistance varies by far more than VBE. The mean lies 1.0% below the typical
+resistance varies by far more than VBE. The typical row's band of 9.5 to
+10.5 uA holds the typical corner only, and 146 of the 300 samples lie
+outside it. The mean lies 1.0% below the typical
 9.909 uA, because the kit draws each resistor's mismatch with a mean of one
 sigma, so every sample's R1 is slightly high on average ("Licta design
 review table", section 5). The mismatch-only samples alone sit 0.9% low.
@@ -512,7 +514,7 @@ less circuit, ``signoff run``, model bench).
 The model reads 0.4 to 1.2% high at every point, and the error grows
 towards the cold end. The source of this offset was not traced. Its settling and ready
 times agree with the circuit's within 1.5%, except settling at fast_hot and
-125 C (0.270 us against 0.235 us). Its off current reads 0.35 to 1.44 times
+125 C (0.270 us against 0.235 us). Its off current reads 0.35 to 1.61 times
 the circuit's. A slip outside the equations shows up here: N2 drawn at
 half the width of N1 moves the circuit by 15 to 28% and not the model
 (planted fault n2_narrow).

@@ -299,6 +299,12 @@ The reviewers also noted the items below, which are not faults.
        -1.17% predicted from the draws). The sigma is not affected. Any
        mean from a mismatch or distribution run carries this shift, which
        the datasheet states in section 9.
+   * - rhigh warnings near vdd
+     - The kit's rhigh model prints "V(i1,c) voltage is greater than
+       specified by vmax" for the Rs and Rd units of licta_ready, whose
+       ends sit near vdd above their vss body. The R3 CMC model only warns
+       there and changes no current. The kit's card sets no vmax for rhigh,
+       so why the compiled model warns was not found.
    * - Routing above the cell
      - The LEF abstract obstructs Metal5 and the top metals only over the
        MIM capacitors, because Magic's abstract follows the drawn metal. A
@@ -308,6 +314,6 @@ The reviewers also noted the items below, which are not faults.
        in layout/lef.tcl left the LEF unchanged and was dropped.
    * - Run time
      - In CI on a clean clone, ``signoff run signoff/licta.toml`` on the
-       extracted top cell spent 384 s on its rows and 317 s on its two
+       extracted top cell spent 385 s on its rows and 316 s on its two
        circuit faults on 8 cores, with the model bench in both, and the
-       whole of ``make test`` took 722 s.
+       whole of ``make test`` took 725 s.

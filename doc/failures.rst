@@ -213,7 +213,11 @@ the operating point is not the state that the off bench and a tester see.
 
 Fix: each enable cycle of the model bench runs to 40 us and takes the off
 current from 24 to 34 us after the disable edge, as the off bench does. The
-model now reads within a factor of 3 of the circuit's off current.
+model now reads 0.35 to 1.61 times the circuit's off current. Those first
+figures came from operating points that ngspice reached through its
+transient fallback (note 13). With itl1=500 the operating point at tt and
+27 C draws 5.2 pA and the off bench reads 0.039 nA, and the tail remains
+(0.23 nA 4.5 us after the edge, 0.035 nA 32.5 us after).
 
 12 Interpolation in integer arithmetic
 ======================================
@@ -246,8 +250,12 @@ the fallback changed in the sixth digit at most. The sign-off's own mismatch
 run had reached 13 of its 40 operating points, and the bias, drift and off
 benches theirs, through the same fallback. Both configurations now set
 itl1=500, and the bias, drift and off benches at the three corners gave the
-same figures in every printed digit with no fallback
-(``signoff sim signoff/licta.toml BENCH --corner CORNER``).
+same worst figures with no fallback (``signoff sim signoff/licta.toml BENCH --corner
+CORNER``). In the CI run that followed, every figure stayed within one part
+in a million except the off current at tt and 27 C, which fell from
+0.156 nA to 0.039 nA. Only the starting point changed, and the cause was
+not traced further. leg_mismatch moved in its fifth
+digit (1.79037% to 1.79034%).
 
 14 Full-cell obstructions in the LEF
 ====================================

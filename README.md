@@ -178,6 +178,6 @@ Licta needs the tools below, all found on PATH, and the IHP SG13G2 kit in
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off.
 .ci/run installs what a fresh machine lacks and runs `make test`. In a clean
-clone with an empty HOME, `make test` took 722 s on 8 cores and ended in
+clone with an empty HOME, `make test` took 725 s on 8 cores and ended in
 `SIGNOFF PASS` on both configurations. Of that, the spec check of
-signoff/licta.toml took 384 s and its faults check 317 s.
+signoff/licta.toml took 385 s and its faults check 316 s.
