@@ -513,7 +513,7 @@ less circuit, ``signoff run``, model bench).
 
 The model reads 0.4 to 1.2% high at every point, and the error grows
 towards the cold end. The source of this offset was not traced. Its settling and ready
-times agree with the circuit's within 1.5%, except settling at fast_hot and
+times agree with the circuit's within 2.2%, except settling at fast_hot and
 125 C (0.270 us against 0.235 us). Its off current reads 0.35 to 1.61 times
 the circuit's. A slip outside the equations shows up here: N2 drawn at
 half the width of N1 moves the circuit by 15 to 28% and not the model
