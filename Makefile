@@ -3,7 +3,7 @@
 # ==========================================================================
 
 SHELL   := bash
-CELLS   := licta_core licta_startup licta_pdn licta_mirror licta_ready
+CELLS   := licta_core licta_startup licta_pdn licta_mirror licta_ready licta_shift
 NETLIST := $(CELLS:%=build/netlist/%.spice) build/netlist/licta.spice
 LAYOUT  := $(CELLS:%=build/gds/%.gds) build/gds/licta.gds
 PYTHON  := $(or $(PYTHON_EXE),python3)
@@ -13,7 +13,7 @@ XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xsch
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution clean
+.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna clean
 
 all: netlist layout pex lef model bias
 
@@ -60,6 +60,18 @@ build/lef/licta.lef: build/gds/licta.gds layout/lef.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lef.tcl) < /dev/null > lef.log 2>&1 \
 		|| { tail -n 5 lef.log; rm -f $(abspath $@); exit 1; }
 	@grep -q '^END LIBRARY' $@ || { echo "no LEF in $@"; rm -f $@; exit 1; }
+
+# the kit's antenna deck on the top cell, one thread, which signoff does not
+# run; the count is recorded in doc/design_review.rst
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc
+
+antenna: build/gds/licta.gds tcl/antenna.tcl
+	@mkdir -p build/antenna
+	rm -f build/antenna/licta.lyrdb
+	klayout -b -r $(ANTENNA_DECK) -rd input=$(abspath $<) -rd topcell=licta \
+		-rd report=$(abspath build/antenna/licta.lyrdb) -rd log=$(abspath build/antenna/antenna.log) \
+		-rd threads=1 > build/antenna/run.log 2>&1 || { tail -n 5 build/antenna/run.log; exit 1; }
+	set -o pipefail; tclsh tcl/antenna.tcl build/antenna/licta.lyrdb | tee build/antenna/count.txt
 
 # the Verilog-A model that signoff/licta.toml loads into every run
 model: build/model/licta.osdi

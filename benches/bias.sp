@@ -4,9 +4,11 @@
 .include $ROOT/benches/fixture.spice
 
 Vdd     vdd   0 {vdd}
+Vdd12   supply12 0 {vdd12}
+Rdd12   supply12 vdd12 10
 Ven     drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)
 Rsource drive en 1k
-Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 licta
+Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta
 .include $ROOT/benches/loads.spice
 
 .control

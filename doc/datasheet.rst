@@ -64,7 +64,8 @@ The blocks have the functions in the next table.
 =======
 
 The cell has the ports in the next table, in the order of the subcircuit
-licta.
+licta. When en is low, ready is held low and every inner node sits at a
+rail or at a level listed in the design review table (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +90,18 @@ licta.
    * - iout0 to iout3
      - output
      - 10 uA sourced into a monitor input, compliance from vss to
-       vdd - 1.4 V
+       vdd - 1.4 V. High impedance when disabled: each leg leaks a fraction
+       of a nanoampere into its load, so a monitor input needs its own
+       pull-down to sit at a defined level
+   * - vdd12
+     - supply
+     - 1.08 to 1.32 V, the 1.2 V domain of the trim inputs. It may be off
+       while vdd is on, and the trim then takes code 0
+   * - trim0 to trim5
+     - input
+     - signed trim code c of R1 (trim5 the sign, two's complement), CMOS
+       levels of vdd12, taken at each enable edge and held while en is
+       high. All low is the untrimmed circuit
 
 4 Operating conditions
 ======================
@@ -183,9 +195,10 @@ lie at 0.80 and 1.26 of the typical value.
 ========
 
 The figures below are the worst over four enable cycles at 3.0 and 3.6 V and
-at -40 and 125 C in each corner (``signoff run``, enable bench). The guard is
-the least time by which ready is low while any leg is more than 5% from its
-final value, on either enable edge.
+at -40 and 125 C in each corner (``signoff run signoff/licta.toml --only
+spec`` on the extracted cell with the trim, enable and ramp benches). The
+guard is the least time by which ready is low while any leg is more than 5%
+from its final value, on either enable edge.
 
 .. list-table::
    :header-rows: 1
@@ -197,20 +210,37 @@ final value, on either enable edge.
      - Where
    * - Enable edge to every leg within 1%
      - at most 2 us (stretch 0.5 us)
-     - 0.437 us
-     - slow_cold, 3.0 V, 125 C
+     - 0.405 us
+     - slow_cold, 3.6 V, -40 C
    * - Enable edge to ready high
      - at most 3 us
-     - 0.965 us
+     - 0.955 us
      - slow_cold, 3.0 V, -40 C
    * - ready guard
      - at least 0 ns (20 ns in the design review)
-     - 50.4 ns
+     - 50.7 ns
      - fast_hot, 3.6 V, 125 C
    * - Lowest leg after a supply ramp, en high
      - at least 6.5 uA
-     - 7.972 uA
+     - 8.130 uA
      - slow_cold, 10 us and 1 ms ramps
+   * - ready back after a 200 ns dip of vdd to 1.0 V, behind the legs
+     - at least 0 ns
+     - 81.8 ns
+     - fast_hot, after a 1 ms ramp
+
+The trim code is taken in the window from the enable edge to the release of
+the start-up kick, so a change of the trim pins reaches R1 at the next
+enable edge, and vdd12 must be up before en rises for a code other than 0 to
+be taken.
+
+ready follows a falling supply only as fast as pg can follow it. In the ramp
+bench's dip at fast_hot (``signoff sim signoff/licta.toml ramp --corner
+fast_hot --at tramp=10u --at tedge=...``), ready fell 82 ns before the first
+leg left its 5% band with 1 us edges (2.3 mV/ns), but 20 ns after it with
+300 ns edges (7.7 mV/ns) and 31 ns after it with 100 ns edges (23 mV/ns). ready
+is therefore valid for supply falls up to about 2 mV/ns. On every rise, and
+after every dip, ready came back only after the legs.
 
 The figure below shows one enable cycle at tt, 3.3 V and 27 C (``make
 plots``, enable bench). On the disable edge ready falls first. The clamps
@@ -542,25 +572,24 @@ LEF's origin at the lower left corner.
    * - Pin
      - Layer
      - Position
-   * - vdd
-     - Metal3
-     - track along the top edge, pin at the left end
-   * - vss
-     - Metal1
-     - rail along the bottom edge, pin at the left end
+   * - vdd, vss, vdd12
+     - TopMetal1
+     - 3 um stripes along the whole cell, vss at y = 55.0 um, vdd12 at
+       y = 75.8 um and vdd at y = 90.5 um
    * - en, ready
      - Metal3
-     - left edge, at y = 54.4 um and 55.6 um
+     - left edge, at y = 66.2 um and 67.4 um
+   * - trim0 to trim5
+     - Metal3
+     - left edge, at y = 77.0 um to 83.0 um in steps of 1.2 um
    * - iout0 to iout3
      - Metal3
-     - right edge, at y = 56.8, 58.0, 59.2 and 60.4 um
+     - right edge, at y = 84.2, 85.4, 86.6 and 87.8 um
 
-The LEF obstructs Metal1 to Metal3 over the whole cell and Metal4 up to
-y = 47.05 um, but Metal5 and the top metals only over the MIM capacitors.
-A router may therefore place wires above pg, ng and pc. Switching nets must
-be kept off the area of the cell on Metal5 and above, because a few
-femtofarads into pg make ready report settled legs early ("Licta design
-review table", section 2, finding P2). The vdd and vss pins are the labelled
-ends of rails that run the full width of the cell, and either rail can be
-strapped anywhere along its length. Each leg should reach its monitor on its
+A vss sheet on Metal5 covers the quiet tracks (pg, ng and pc) and the core
+and mirror, and the LEF obstructs Metal1 to Metal5 over the whole cell and
+TopMetal1 below the vss stripe, so TopMetal2 and the rest of TopMetal1 stay
+open for the chip's routes and grid. The kit's fill blocking layers are drawn
+over the matched devices, R1 with its trim segments and the quiet tracks, so
+the chip fills only the rest. Each leg should reach its monitor on its
 own wire.

@@ -252,8 +252,9 @@ at about 0.1 V in a scratch transient of the off bench at fast_hot.
    * - Node
      - Why it cannot matter
    * - ks (licta_startup)
-     - Mk stays on while k is held low, so ks follows ng, which the clamp
-       holds at vss.
+     - Mk stays on while k is held low, so ks sits about one threshold
+       above ng, which the clamp holds at vss (1.13 V at fast_hot, 125 C,
+       3.6 V, from the disable bench).
    * - rt, nr (licta_ready)
      - Rs is switched off at the top, so both ends leak to vss through the
        diode Nr (about 0.1 V). Ns then carries nothing, and cmp is held by
@@ -306,14 +307,174 @@ The reviewers also noted the items below, which are not faults.
        there and changes no current. The kit's card sets no vmax for rhigh,
        so why the compiled model warns was not found.
    * - Routing above the cell
-     - The LEF abstract obstructs Metal5 and the top metals only over the
-       MIM capacitors, because Magic's abstract follows the drawn metal. A
-       router could run a switching net above pg, ng and pc. The datasheet
-       (section 13) asks the integrator to keep switching nets off the
-       cell on Metal5 and above. Painting obstructions over the whole cell
-       in layout/lef.tcl left the LEF unchanged and was dropped.
+     - Closed in round 3 (D4): a vss sheet on Metal5 covers the quiet
+       tracks and the core and mirror, and the LEF now obstructs Metal1 to
+       Metal5 over the whole cell.
    * - Run time
      - In CI on a clean clone, ``signoff run signoff/licta.toml`` on the
        extracted top cell spent 385 s on its rows and 316 s on its two
        circuit faults on 8 cores, with the model bench in both, and the
        whole of ``make test`` took 725 s.
+
+6 Third review
+==============
+
+The drawn circuit was read again by a designer, a layout engineer, a reader
+of the model and datasheet, and with cases run on the extracted netlist that
+the benches did not hold; the plan's new sections (trim, trim register,
+1.2 V leg) were read too. The rows below are the project's own in
+signoff/licta.toml and signoff/licta_layout.toml. Unless named otherwise,
+each figure is from ``signoff run signoff/licta.toml --only spec`` on the
+extracted cell with the trim (the run before the off strap of licta_core was
+moved, see D1 and pg_coupling below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The legs, drawn as one 10 um device against P2's two 5 um units,
+       read 0.65 to 1.1% below the core.
+     - medium
+     - Every PMOS on pg (legs, replica, ready copies, start-up sense) is
+       built from P2's 5 by 4 um unit, one unit each way. The rest of the
+       error came from the mirror's vds (0.6 V against P2's 1.15 V), so Rb
+       has 23 units and each mirror keeps about 0.8 to 0.9 V (failure
+       note 21).
+     - leg_core_ratio (within 0.3%): -0.09% to -0.20% over every corner
+       and point
+   * - D2
+     - A 200 ns dip of vdd to 1.0 V left Cd charged, and ready came back
+       while the legs were 11 to 38% off.
+     - medium
+     - Ncs (2 by 0.6 um) empties Cd on any trip of the supply monitor,
+       within about 15 ns of the trip at fast_hot. On the falling edge of a
+       100 ns ramp (23 mV/ns) ready still lags the legs by 6 to 31 ns,
+       because pg cannot follow the supply that fast; the datasheet states
+       the slew.
+     - ramp bench with the dip, ramp_ready_guard (at least 0 ns): 81.8 ns
+       at fast_hot, 1 ms ramp
+   * - D3
+     - o1 and o2 of the ready NOR rose 0.67 V above vdd on the disable
+       edge.
+     - medium
+     - Holds on o1 and o2 (on en_i, as wide as OP2), a hold on the
+       replica's series node fm, BP2 four times wider. The scan of every
+       inner node then found the shifter nodes sb1 and sb3 of licta_shift
+       at 0.60 to 0.66 V above vdd, kicked through the data gates when the
+       vdd12 detector resets, and ks (0.15 V) and cmp (0.11 V); these stay
+       in the pending list.
+     - disable bench, node_overshoot (at most 0.1 V): 0.66 V, missed
+   * - D4
+     - The quiet nets were open to chip routes on Metal5 (3.4 fF from a
+       100 um route along pg).
+     - medium
+     - Metal5 vss sheet over the quiet band and the core and mirror (cut
+       into 8 um strips, as the deck's slit rule asks), tied to the vss
+       shield tracks through Via4; the LEF obstructs Metal1 to Metal5 over
+       the whole cell. The coupling through the slits from a route above
+       is not measured yet.
+     - pg_coupling; LEF check of licta_layout
+   * - D5
+     - More than half of the drawn block was empty.
+     - medium
+     - Not done in this step: the six leaves sit in one row, and the trim
+       made the cell 498 by 92 um.
+     - block_area (at most 15,000 um2): 45,900 um2, missed
+   * - D6
+     - The power pins were hard to reach.
+     - medium
+     - vdd, vss and vdd12 run as 3 um TopMetal1 stripes along the block,
+       with their pins there.
+     - LVS and LEF check of licta_layout
+   * - D7
+     - No fill blocking.
+     - low
+     - The kit's nofill layers over N1/N2, P1/P2, R1 with its segments,
+       the mirror rows, the ready copies, Ms and the quiet tracks.
+     - drawing
+   * - D8
+     - M0/M1 against M2/M3 source-drain offset, Q1's open ring, en beside
+       ready for 92 um.
+     - low
+     - D1's unit rule; a closed ptap ring round Q1; en and ready now run
+       three tracks apart. ``make antenna`` (the kit's deck, one thread)
+       reports no item; the first drawing with the trim had 55 at the trim
+       inputs (failure note 20).
+     - drawing, ``make antenna``
+   * - D9
+     - The replica branches drew 20 uA.
+     - low
+     - Both branches at a quarter of a leg (MfA and MfB in series, Nd, Nk
+       and Mpc at a quarter width, Rb of 23 units).
+     - on_current (at most 80 uA): 37.6 uA at tt
+   * - D10
+     - The legs' state when disabled and their disable pulse were not
+       stated.
+     - low
+     - Measured by the disable bench at 3.6 V: a peak of 16.0 to 31.1 uA
+       into the monitor load and 0.85 to 1.31 pC in the microsecond after
+       the edge, the leg's own charge included. A monitor that integrates
+       over a millisecond sees 10 nC from a leg, so the pulse is under
+       0.02% of it and is left. The datasheet's port table says the legs
+       are high impedance when disabled.
+     - disable bench
+   * - D11
+     - The node list gave ks at vss.
+     - low
+     - Corrected in section 4.
+     - disable bench (ks 1.13 V above vss at fast_hot)
+   * - D16
+     - 1 MHz supply ripple reached the legs.
+     - low
+     - Mean shift measured, 0.002% at most; the leg ripple at 1 MHz is
+       0.33% peak to peak at tt. Its cause was not traced.
+     - ripple bench, ripple_shift (within 0.1%)
+   * - T1
+     - Five bits could not give both range and a 1% trimmed error.
+     - high
+     - Six bits with a step of 0.96% of R1 (ladder of the trim bench).
+     - trim_error (within 1%): 0.35% at slow_cold; trim_window (within
+       5%): -2.94% at fast_hot
+   * - T2
+     - With vdd12 off the shifters gave a random code.
+     - high
+     - A vdd-domain latch open from the enable edge to the kick's release,
+       and a vdd12 detector that selects code 0 (failure note 15).
+     - shift bench: shift_absent, shift_late, shift_hold all 0.000%,
+       shift_next 18.8% at least
+   * - T4
+     - A step shorter than R1's units, with mismatch at the carry into
+       code 0.
+     - medium
+     - Each segment is one rhigh and one rppd strip of its own, 4 um wide
+       (failure note 16); switches ST0 to ST4 of 80 um and ST5 of 24 um,
+       so that ST5's resistance offsets the four others at the big carry.
+     - trim_dnl (within 0.5 step): 0.13 at slow_cold; trim_dnl_mismatch:
+       -0.26 to 0.22 over 20 samples; trim_monotonic
+   * - T3, T5
+     - The 1.2 V leg's compliance floor and its area.
+     - high, medium
+     - Belong to the 1.2 V leg, which is not built yet (pending list).
+     - none yet
+   * - D12 to D15
+     - The model's card, supply and settling terms, the tester's window,
+       the datasheet's sections.
+     - medium
+     - Open for the model and datasheet step (pending list, model_trim).
+       The model's R1 now includes the trim switches at code 0, which
+       took model_agreement from 24% to 0.23% at tt.
+     - model_agreement
+
+The trim's drift at the ends of the code misses its row: trim_drift
+(within 0.3% of the untrimmed drift) is 0.50% at fast_hot (code +28) and
+0.20% at slow_cold (code -17). A trim of R1 moves the current, and VBE's
+slope moves with it by about VT ln(1.28) over 300 K, which alone accounts
+for about 0.5% over -40 to 125 C. The row stays pending.
+
+The crossings (``make crossings``) were not run again for this step.

@@ -270,3 +270,128 @@ whole cell before ``lef write`` left the LEF unchanged, in the GDS-read cell
 as in a writable copy, so the attempt was dropped and the datasheet (section
 13) asks the integrator to keep switching nets off the cell on Metal5 and
 above.
+
+Later: the Metal5 vss sheet that now covers the quiet band and the core and
+mirror is drawn metal, so the same ``lef write -hide`` obstructs Metal4 and
+Metal5 over the whole cell (build/lef/licta.lef from ``make lef``).
+
+15 The trim was captured from a dead shifter on a supply ramp
+=============================================================
+
+Seen in the shift bench on the schematic at tt (``signoff sim
+signoff/licta.toml shift --corner tt`` on a schematic copy of the
+configuration): with en tied high and vdd12 off while vdd ramped, the legs
+came up 23.9% low, as at code +31, against code 0 with vdd12 absent.
+
+Cause: the capture window was en_i AND off. On a ramp en_i follows vdd, and
+off fell after its RC delay when vdd was only 0.6 V, so the latches closed
+on what the shifters and the vdd12 detector gave at 0.6 V.
+
+Fix: the window is NOR(en_b, started). It opens at the enable edge and
+closes when the kick is released, which on a ramp happens only once the
+core runs. The same bench then gave 0.0% for the late vdd12 case.
+
+16 The trim carry into code 0 drifted with mismatch
+===================================================
+
+Seen in the trim bench's mismatch samples (``signoff sim
+signoff/licta.toml trim --corner tt --samples 3`` on a schematic copy):
+DNL from -0.42 to 0.14 step in three samples, a sigma of 0.28 step.
+
+Cause: the kit gives rhigh a sheet mismatch of 5% um, and the segments were
+2 um wide. The carry from c = -1 to 0 sets segment 5 against segments 0 to
+4, and their rhigh pieces (8.8 and 4.4 kohm) carry most of the sigma. For a
+given resistance the absolute sigma falls as one over the width.
+
+Fix: every trim piece is 4 um wide with its length doubled less the heads.
+Twenty samples then gave -0.26 to 0.22 step (sigma 0.15).
+
+17 Runs of the extracted cell became three to five times slower
+===============================================================
+
+Seen in the first spec run on the drawn trim: the bias bench took 35 s at tt
+and 105 to 118 s at -40 C for about 3,900 time points, where the previous
+drawing needed about 7 s at tt, and a whole spec run was heading for more
+than 10,000 core-seconds.
+
+Cause: the channel now carries 30 tracks across the stubs of six leaves,
+and Magic's netlist holds 1,714 coupling capacitors. Their fill-in made the
+Sparse solver's factor 75 of the 107 s of a bias run at -40 C (``rusage all``
+in ngspice).
+
+Fix: both configurations select KLU. The same bias run took 22 s, with its
+factor at 2.1 s, and the legs agreed to seven digits. Splitting the coupling
+capacitors under 0.1 fF to vss was tried first and brought the run to 45 s,
+but it changes the extracted netlist, so it was dropped.
+
+18 Timestep too small on the vdd12 source
+=========================================
+
+Seen in the first trim sweep of the whole circuit at tt: "Timestep too small
+... trouble with node vdd12#branch" at an enable edge, 15.4 us into the run.
+
+Cause: vdd12 was an ideal source, and only gate and leakage currents flow
+in it, so its branch current carried the whole local truncation error.
+
+Fix: every bench feeds vdd12 through 10 ohm, as a supply has. The same deck
+then ran through, and so did a run with gmin at 1e-12 instead, which was not
+kept.
+
+19 The detector's load node rose 1.6 V above vdd
+================================================
+
+Seen in the disable bench on the extracted cell at tt, 3.6 V, -40 C: node
+xshift_dl peaked 1.60 V above vdd after the disable edge.
+
+Cause: the vdd12 detector's load was two 0.3 by 10 um PMOS in series, both
+switched by en_b. On the disable edge the channel charge of both landed on
+the node between them, which nothing else held.
+
+Fix: a small header (0.5 by 0.5 um) switched by en_b and one 0.3 by 20 um
+load whose gate is tied to vss.
+
+20 Antenna ratio at the trim inputs
+===================================
+
+Seen in ``make antenna`` on the first drawn top cell with the trim: 55
+items, Ant.b from Metal2 up, all at the thin-oxide input inverters of the
+trim inputs.
+
+Cause: each trim net reached the block's edge through a 36 um Metal2 stub
+0.5 um wide and a Metal3 track, against 0.19 um2 of thin gate.
+
+Fix tried: a kit dantenna on each trim input cleared the deck, but its model
+(series resistances of 0.2 and 1.7 Mohm to femtofarad junctions) forced the
+solver into picosecond steps, and a 2 us run of the trim ladder went from
+11.5 s to more than two minutes. The diodes were taken out again.
+
+Fix kept: the top cell draws the trim stubs 0.2 um wide. ``make antenna``
+then reports no item.
+
+21 The legs ran 0.3 to 0.4% below the core arm
+==============================================
+
+Seen in the mismatch bench on the extracted cell at tt: leg_core_ratio from
+-0.33% to -0.40% over 3.0 to 3.6 V and -40 to 125 C, and the same on the
+schematic, so not a drawing effect.
+
+Cause: the leg mirror PMOS kept about 0.6 V across it (I times Rb) while
+P2, a diode, keeps its VSG of about 1.15 V, and the 4 um devices still show
+that much channel-length modulation.
+
+Fix: Rb has 23 rppd units instead of 16, so each mirror PMOS keeps about
+0.9 V. The schematic then gave -0.09% to -0.20% at the three corners, with
+mirror_headroom at least 0.40 V and compliance within 0.01%.
+
+22 Inner nodes above vdd on the disable edge
+============================================
+
+Seen in the disable bench on the schematic at fast_hot, 3.6 V, -40 C: the
+replica's series node fm 0.49 V above vdd, cq 0.18 V, o1 and o2 0.17 V.
+
+Cause: fm lies between the two series units of the replica, which both turn
+off when pg is clamped. cq is kicked by the NAND input that it drives, and
+o1, o2 by the gate of OP2 when sl rises.
+
+Fix: a hold on fm (off_b), holds on o1 and o2 as wide as OP2, and BP2 four
+times wider. ks (0.15 V) and cmp (0.11 V) were left, see the pending list.

@@ -29,6 +29,9 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
     "TopMetal1":   (126, 0),
     "Vmim":        (129, 0),
 }

@@ -12,6 +12,13 @@ set pins {
     iout1  output         analog
     iout2  output         analog
     iout3  output         analog
+    vdd12  bidirectional  power
+    trim0  input          signal
+    trim1  input          signal
+    trim2  input          signal
+    trim3  input          signal
+    trim4  input          signal
+    trim5  input          signal
 }
 
 # Magic reports most faults as messages and goes on, so each step is

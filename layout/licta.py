@@ -1,5 +1,5 @@
 # ==========================================================================
-# licta.py          Licta top cell: five leaves in a row, routed above
+# licta.py          Licta top cell: six leaves in a row, routed above
 # ==========================================================================
 
 import os
@@ -10,7 +10,7 @@ import kit                     # noqa: E402
 import klayout.db as db        # noqa: E402
 
 # left to right: switching cells at the en and ready edge, legs at the other
-LEAVES = ["licta_ready", "licta_pdn", "licta_startup", "licta_core", "licta_mirror"]
+LEAVES = ["licta_shift", "licta_ready", "licta_pdn", "licta_startup", "licta_core", "licta_mirror"]
 GAP = 3.0
 MARGIN = 4.0
 
@@ -18,7 +18,10 @@ MARGIN = 4.0
 # vss tracks, over a vss Metal3 plane that every switching stub passes under,
 # so no switching net crosses them without a shield between.
 QUIET = ["vss", "pg", "vss", "ng", "vss", "pc", "vss"]
-SWITCHING = ["off", "off_b", "en_b", "en_i", "started", "en", "ready",
+# en and ready run apart, with trim bits that are still while enabled between
+SWITCHING = ["off", "off_b", "en_b", "en_i", "en", "started", "tb0", "ready",
+             "tb1", "tb2", "tb3", "tb4", "tb5",
+             "vdd12", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
              "iout0", "iout1", "iout2", "iout3"]
 PITCH = 1.2
 HOLE = 0.45
@@ -27,7 +30,17 @@ STUB = 0.5
 RAIL = 2.0
 
 # top ports that leave at an edge of the cell
-LEFT_PINS = ["en", "ready"]
+LEFT_PINS = ["en", "ready", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+
+# The trim inputs end on thin-oxide gates, so their stubs are drawn narrow to
+# keep the metal over gate area of each net under the antenna deck's 200.
+THIN = ["trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]
+THIN_WIDTH = 0.2
+
+# leaves under the Metal5 vss sheet, and the kit's fill blocking layers
+SHIELDED = ["licta_core", "licta_mirror"]
+NOFILL = [8, 10, 30, 50, 67, 126]
+STRIPE = 3.0
 RIGHT_PINS = ["iout0", "iout1", "iout2", "iout3"]
 
 
@@ -110,7 +123,10 @@ def main():
                                     kit.um(centre + 0.3 + HOLE), kit.um(y + 0.3 + HOLE)))
             elif port in switching_y:
                 y = switching_y[port]
-                top.box("Metal2", x1, y2 - 1.0, x2, y + WIDTH / 2)
+                if port in THIN:
+                    top.box("Metal2", centre - THIN_WIDTH / 2, y2 - 1.0, centre + THIN_WIDTH / 2, y + WIDTH / 2)
+                else:
+                    top.box("Metal2", x1, y2 - 1.0, x2, y + WIDTH / 2)
                 top.via_stack("Metal2", "Metal3", centre, y)
             else:
                 raise SystemExit(f"{name} port {port} has no track")
@@ -145,12 +161,46 @@ def main():
                 position += 0.5
                 continue
             top.via_stack("Metal3", "Metal4", position, y)
+            top.via_stack("Metal4", "Metal5", position, y)
             position += 10.0
+
+    # Metal5 vss sheet over the quiet band and the core and mirror gates,
+    # against chip routes above; it meets the shield tracks through Via4
+    shield = db.Region(db.Box(kit.um(1.0), kit.um(plane[0]), kit.um(width - 1.0), kit.um(plane[1])))
+    for name, origin, leaf_width, leaf_height, ports in placed:
+        if name in SHIELDED:
+            shield.insert(db.Box(kit.um(origin), kit.um(RAIL), kit.um(origin + leaf_width), kit.um(plane[0])))
+    # wide Metal5 needs slits, so the sheet is cut into strips
+    slits = db.Region()
+    y = plane[1] - 8.0
+    while y > RAIL:
+        slits.insert(db.Box(kit.um(0), kit.um(y - 0.6), kit.um(width), kit.um(y)))
+        y -= 8.6
+    top.top.shapes(top.layer("Metal5")).insert(shield - slits)
+
+    # no fill over the quiet band
+    for number in NOFILL:
+        top.top.shapes(top.layout.layer(number, 23)).insert(
+            db.Box(kit.um(1.0), kit.um(plane[0]), kit.um(width - 1.0), kit.um(plane[1])))
+
+    # TopMetal1 stripes for the chip's grid: vss over the sheet, vdd over its
+    # track, vdd12 over its track
+    middle = (plane[0] + plane[1]) / 2
+    top.pin("TopMetal1", "vss", 0, middle - STRIPE / 2, width, middle + STRIPE / 2)
+    top.pin("TopMetal1", "vdd", 0, vdd_y + RAIL / 2 - STRIPE / 2, width, vdd_y + RAIL / 2 + STRIPE / 2)
+    supply12 = switching_y["vdd12"]
+    top.pin("TopMetal1", "vdd12", 0, supply12 - STRIPE / 2, width, supply12 + STRIPE / 2)
+    position = 3.0
+    while position < width - 3.0:
+        top.via_stack("Metal5", "TopMetal1", position, middle, rows=2, columns=2)
+        top.via_stack("Metal3", "TopMetal1", position, vdd_y + RAIL / 2, rows=2, columns=2)
+        position += 20.0
+    low, high = reach["vdd12"]
+    top.box("Metal3", low - 2.0, supply12 - WIDTH / 2, high, supply12 + WIDTH / 2)
+    top.via_stack("Metal3", "TopMetal1", low - 1.0, supply12, rows=2, columns=2)
 
     # vdd track, dropped onto each leaf's own vdd rail between its stubs
     top.box("Metal3", 0, vdd_y, width, vdd_y + RAIL)
-    top.pin("Metal3", "vdd", 0, vdd_y, 2.0, vdd_y + RAIL)
-    top.pin("Metal1", "vss", 0, 0, 2.0, RAIL)
     for name, origin, leaf_width, leaf_height, ports in placed:
         stubs = [(x1, x2) for port, (x1, x2, y1, y2) in ports.items() if port not in ("vdd", "vss")]
         rail = ports["vdd"]

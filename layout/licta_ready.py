@@ -11,9 +11,10 @@ RAIL   = 2.0
 # --------------------------------------------------------------------------
 # Floorplan (um, lower-left corners of the active areas)
 # --------------------------------------------------------------------------
-ROW_X     = 2.0                # dummy, Mc1, Mc2, dummy
+ROW_X     = 2.0                # dummy, two units, dummy in each copy row
 PITCH     = 5.3
-MC_Y      = 21.5
+MC2_Y     = 20.5               # Mc2 row, Mc1 row above
+MC1_Y     = MC2_Y + 6.0
 KC_Y      = 15.0               # Kc1, Kc2, Mv
 MV_X      = 20.0
 N_Y       = 3.0                # Nr, Ns, Nv
@@ -32,6 +33,8 @@ NCM_Y     = 16.0
 NVH_Y     = 19.0
 LOGIC_X   = 43.2               # V1, V2, B1, B2, A1 .. A4, D
 NCD_X     = 72.3
+NCS       = (75.0, 15.0)
+HO_Y      = 13.5               # Ho1 and Ho2, above the logic tap
 RIGHT_X   = 74.4               # SP1, SP2, SP3, OP1, OP2, OP3 columns
 COLUMN    = 2.4
 NMOS_Y    = 3.0
@@ -51,6 +54,7 @@ SL_Y      = 1.6                # Metal3
 SO_Y      = 2.5
 SV_Y      = 14.3               # Metal3, Mv drain to Nvh
 EN_B_Y    = 22.0
+EN_I_Y    = 19.0               # Metal3, en_i to the Ho gates
 CD_STACK  = 28.6
 
 V1, V2, B1, B2, A1, A2, A3, A4, D = (LOGIC_X + index * COLUMN for index in range(9))
@@ -119,8 +123,8 @@ def column(x, pmos_width=1):
     contact(x + 0.59, GATE_Y)
 
 
-def inverter(x):
-    column(x)
+def inverter(x, pmos_width=1):
+    column(x, pmos_width)
     strip(x + 0.15, RAIL, NMOS_Y)
     strip(x + 0.15, PMOS_Y + 1.0, TAP_Y + 0.4)
     box("Metal1", x + 0.95, NMOS_Y + 0.5, x + 1.21, PMOS_Y + 0.5)
@@ -137,43 +141,51 @@ cell.rails(WIDTH, HEIGHT, range(3, int(WIDTH) - 1, 6), rows=3, columns=8)
 cell.device("ptap1", {"w": f"{WIDTH - 1.0}u", "l": "1u"}, 0.5, 0.5)
 
 # --------------------------------------------------------------------------
-# Mc1 and Mc2 (dummy, Mc1, Mc2, dummy), gate pads below
+# Mc1 and Mc2, one row each (dummy, source left, source right, dummy)
 # --------------------------------------------------------------------------
+# The rows share their gates through the poly between them, and the drains
+# of each pair meet in the gap between its units.
 row_end = unit_x(3) + 4.68
+gate_y = MC2_Y + 5.5
+drain_x = unit_x(1) + 4.99
+for bottom in (MC2_Y, MC1_Y):
+    for position in range(4):
+        mos(PMOS, 5, 4, unit_x(position), bottom)
 for position in range(4):
     x = unit_x(position)
-    mos(PMOS, 10, 4, x, MC_Y)
-    box("GatPoly", x + 0.34, MC_Y - 0.7, x + 4.34, MC_Y)
-    poly_stack(x + 2.34, MC_Y - 0.45, 11)
+    box("GatPoly", x + 0.34, MC2_Y + 5.0, x + 4.34, MC1_Y)
+    poly_stack(x + 2.34, gate_y, 11)
 
-for position in (0, 3):
-    x = unit_x(position)
-    box("Metal1", x + 0.07, MC_Y - 0.6, x + 4.61, HEIGHT - RAIL)
+for first, last in ((unit_x(0) + 0.07, unit_x(1) + 0.23), (unit_x(2) + 4.45, unit_x(3) + 4.61)):
+    box("Metal1", first, MC2_Y, last, HEIGHT - RAIL)
 
-for position in (1, 2):
-    strip(unit_x(position) + 0.15, MC_Y + 10.0, HEIGHT - RAIL)
-    via1(unit_x(position) + 4.53, MC_Y + 0.5)
-
-box("Metal1", unit_x(1) + 0.34, MC_Y - 0.6, unit_x(2) + 4.34, MC_Y - 0.3)
+box("Metal1", unit_x(1) + 0.5, gate_y - 0.15, unit_x(2) + 4.18, gate_y + 0.15)
 pg_x = unit_x(1) + 2.3
-via1(pg_x, MC_Y - 0.45)
-cell.stub("pg", pg_x, MC_Y - 0.55, HEIGHT)
+via1(pg_x, gate_y)
+cell.stub("pg", pg_x, gate_y - 0.1, HEIGHT)
+
+for bottom in (MC2_Y, MC1_Y):
+    box("Metal1", drain_x - 0.54, bottom, drain_x + 0.54, bottom + 5.0)
+y1_x, y2_x = drain_x - 0.3, drain_x + 0.3
+via1(y1_x, MC1_Y + 0.3)
+via1(y2_x, MC2_Y + 4.7)
 
 # The units' own pSD boxes would stand 0.26 um apart (pSD.b asks 0.31 um).
-box("pSD", ROW_X - 0.18, MC_Y - 0.4, row_end + 0.18, MC_Y + 10.4)
+box("pSD", ROW_X - 0.18, MC2_Y - 0.4, row_end + 0.18, MC1_Y + 5.4)
 
 # --------------------------------------------------------------------------
 # Kc1, Kc2 and Mv, gate pads above
 # --------------------------------------------------------------------------
-kc1 = unit_x(1) + 4.38
-kc2 = unit_x(2) + 4.38
+# Kc1 and Kc2 face each other, sources under the y1 and y2 risers.
+kc1 = y1_x - 1.53
+kc2 = y2_x - 0.15
 for x in (kc1, kc2, MV_X):
     mos(PMOS, 4, 1, x, KC_Y)
     box("GatPoly", x + 0.34, KC_Y + 4.0, x + 1.34, KC_Y + 4.7)
     poly_stack(x + 0.84, KC_Y + 4.45, 2)
 
-box("Metal1", kc1 + 0.54, KC_Y + 4.3, kc2 + 1.14, KC_Y + 4.6)
 pc_x = unit_x(2) + 2.4
+box("Metal1", kc1 + 0.54, KC_Y + 4.3, pc_x + 0.15, KC_Y + 4.6)
 via1(pc_x, KC_Y + 4.45)
 cell.stub("pc", pc_x, KC_Y + 4.35, HEIGHT)
 
@@ -183,12 +195,12 @@ via1(ng_x, KC_Y + 4.45)
 cell.stub("ng", ng_x, KC_Y + 4.35, HEIGHT)
 
 # y1 and y2: copy drains onto the cascode sources and east to the holds
-for x, y in ((kc1 + 0.15, Y1_TRACK), (kc2 + 0.15, Y2_TRACK)):
+for x, y, top in ((y1_x, Y1_TRACK, MC1_Y + 0.45), (y2_x, Y2_TRACK, MC2_Y + 4.85)):
     via1(x, KC_Y + 3.5)
-    metal2(x, y - 0.15, MC_Y + 0.6)
+    metal2(x, y - 0.15, top)
 
 # cmp, vs and sv drops
-for x, y in ((kc1 + 1.53, CMP_TRACK), (kc2 + 1.53, CMP_TRACK),
+for x, y in ((kc1 + 0.15, CMP_TRACK), (kc2 + 1.53, CMP_TRACK),
              (MV_X + 1.53, VS_TRACK), (MV_X + 0.15, SV_TRACK)):
     strip(x, y - 0.1, KC_Y)
     via1(x, y)
@@ -198,7 +210,7 @@ for x, y in ((kc1 + 1.53, CMP_TRACK), (kc2 + 1.53, CMP_TRACK),
 # --------------------------------------------------------------------------
 cell.device("ntap1", {"w": f"{row_end - ROW_X:.2f}u", "l": "1u"}, ROW_X, HEIGHT - 1.5)
 box("NWell", ROW_X - 1.0, KC_Y - 0.8, row_end + 1.0, HEIGHT - 0.26)
-box("ThickGateOx", ROW_X - 0.62, KC_Y - 0.62, row_end + 0.62, MC_Y + 10.62)
+box("ThickGateOx", ROW_X - 0.62, KC_Y - 0.62, row_end + 0.62, MC1_Y + 5.62)
 
 # --------------------------------------------------------------------------
 # Nr, Ns and Nv on nr
@@ -281,18 +293,19 @@ metal3_via(ncm + 1.13, NVH_Y + 0.5)
 # --------------------------------------------------------------------------
 # Analog tracks
 # --------------------------------------------------------------------------
-track("Metal2", Y2_TRACK, kc2 + 0.02, hc2 + 1.16)
-track("Metal2", Y1_TRACK, kc1 + 0.02, hc1 + 0.3)
+track("Metal2", Y2_TRACK, y2_x - 0.13, hc2 + 1.16)
+track("Metal2", Y1_TRACK, y1_x - 0.13, hc1 + 0.3)
 track("Metal2", VS_TRACK, MV_X + 1.38, vsw + 1.18)
-track("Metal2", CMP_TRACK, ns_drain - 0.13, B1 + 0.72)
+track("Metal2", CMP_TRACK, kc1, B1 + 0.72)
 track("Metal2", SV_TRACK, nv_drain - 0.13, V1 + 0.72)
 cell.pin("Metal2", "cmp", RS_X + 1.0, CMP_TRACK - 0.15, RS_X + 2.0, CMP_TRACK + 0.15)
 
 # --------------------------------------------------------------------------
 # Monitor inverters, cmp buffer, NAND4 and driver
 # --------------------------------------------------------------------------
-for x in (V1, V2, B2, D):
+for x in (V1, V2, D):
     inverter(x)
+inverter(B2, 4)
 gate_wire(V1 + 0.95, V2 + 0.74)
 
 # The cb link of B1 is moved 0.65 um away from the cmp gate, which cuts the
@@ -419,6 +432,51 @@ box("NWell", SA - 0.7, PMOS_Y - 0.62, O3 + 1.8, TAP_Y + 1.24)
 box("ThickGateOx", NCD_X - 0.27, NMOS_Y - 0.52, O3 + 1.8, PMOS_Y + 4.62)
 
 # --------------------------------------------------------------------------
+# Ncs on cd, Ho1 and Ho2 on o1 and o2, above the right logic tap
+# --------------------------------------------------------------------------
+x, y = NCS
+mos(NMOS, 2, 0.6, x, y)
+box("GatPoly", x + 0.34, y - 0.7, x + 0.94, y)
+contact(x + 0.64, y - 0.45)
+box("Metal1", cd_x - 0.13, y + 0.85, x + 0.23, y + 1.15)
+
+# sl comes up from its track; vss comes down on Metal4, under the MIM
+metal3_via(x + 0.64, y - 0.45)
+riser(x + 0.64, SL_Y - 0.15, y - 0.3)
+vss_x = x + 1.13
+cell.via_stack("Metal1", "Metal4", vss_x, y + 1.5)
+for layer in ("Metal2", "Metal3"):
+    box(layer, vss_x - 0.13, y + 1.2, vss_x + 0.13, y + 1.8)
+box("Metal4", vss_x - 0.15, 1.0, vss_x + 0.15, y + 1.5)
+cell.via_stack("Metal2", "Metal4", vss_x, 1.0)
+box("Metal3", vss_x - 0.3, 0.87, vss_x + 0.3, 1.13)
+
+ho1, ho2 = O1 + 0.76, O2 + 1.45
+for x in (ho1, ho2):
+    mos(PMOS, 4, 0.5, x, HO_Y)
+    box("GatPoly", x + 0.34, HO_Y + 4.0, x + 0.84, HO_Y + 4.7)
+    contact(x + 0.59, HO_Y + 4.45)
+box("Metal1", ho1 + 0.44, HO_Y + 4.3, ho2 + 0.74, HO_Y + 4.6)
+
+for x in (ho1 + 0.15, ho2 + 1.03):
+    strip(x, TAP_Y + 0.9, HO_Y)
+for x in (ho1 + 1.03, ho2 + 0.15):
+    via1(x, HO_Y + 0.5)
+    metal2(x, PMOS_Y + 1.9, HO_Y + 0.6)
+    via1(x, PMOS_Y + 2.0)
+
+box("NWell", ho1 - 0.62, TAP_Y, O3 + 1.8, HO_Y + 4.62)
+box("ThickGateOx", ho1 - 0.62, HO_Y - 0.62, ho2 + 1.8, HO_Y + 4.62)
+
+# en_i over the delay on Metal3
+en_i_x = A3 + 0.59
+gate_x = (ho1 + ho2) / 2 + 0.59
+metal3_via(gate_x, HO_Y + 4.45)
+riser(gate_x, HO_Y + 4.45, EN_I_Y + 0.15)
+cell.via_stack("Metal2", "Metal3", en_i_x, EN_I_Y)
+track("Metal3", EN_I_Y, en_i_x - 0.15, gate_x + 0.15)
+
+# --------------------------------------------------------------------------
 # Long routes on Metal3: so, sl, en_b and sv
 # --------------------------------------------------------------------------
 # so and sl run over the vss rail, below the cmp track, to keep their
@@ -447,5 +505,19 @@ metal3_via(MV_X + 0.15, SV_Y)
 track("Metal3", SV_Y, MV_X, sv_x + 0.15)
 riser(sv_x, SV_Y - 0.15, NVH_Y + 0.65)
 track("Metal3", NVH_Y + 0.5, sv_x - 0.15, ncm + 1.28)
+
+# --------------------------------------------------------------------------
+# Fill exclusion over the copy rows
+# --------------------------------------------------------------------------
+# Magic reads Activ.nofill as an obstruction on the plane that also holds
+# poly, and it overwrites the gate ends there; so the Activ box leaves out
+# the drawn Activ and GatPoly, where no fill could go anyway.
+rows = kit.db.Region(kit.db.Box(kit.um(ROW_X - 1.0), kit.um(MC2_Y - 0.6),
+                                kit.um(row_end + 1.0), kit.um(MC1_Y + 5.6)))
+drawn = kit.db.Region()
+for name in ("Activ", "GatPoly"):
+    drawn += kit.db.Region(cell.top.begin_shapes_rec(cell.layer(name)))
+for number in (1, 5, 8, 10, 30, 50, 67, 126):
+    cell.top.shapes(cell.layout.layer(number, 23)).insert(rows - drawn if number == 1 else rows)
 
 cell.write(kit.output_path("build/gds/licta_ready.gds"))

@@ -12,7 +12,8 @@ RAIL   = 2.0
 # Floorplan (lower-left corners of the active areas)
 # --------------------------------------------------------------------------
 CAP     = (0.9, 0.9)
-MS      = (22.5, 5.0)
+MS      = (22.5, 10.0)         # two units, 5.3 um apart
+PITCH   = 5.3
 MK      = (28.1, 6.0)
 MSW     = (31.6, 6.0)
 MR      = (34.2, 3.0)
@@ -78,19 +79,32 @@ cell.box("Metal1", 20.65, K_BUS[0], left(MR[0]) + 0.08, K_BUS[1])
 cell.pin("Metal1", "k", 23.0, K_BUS[0], 24.0, K_BUS[1])
 
 # --------------------------------------------------------------------------
-# Ms, sense device (pg)
+# Ms, sense device (pg): a source-left and a source-right unit
 # --------------------------------------------------------------------------
 x, y = MS
-cell.device(PMOS, {"w": "10u", "l": "4u", "ng": 1}, x, y)
-strip(left(x), K_BUS[0], y)
-strip(right(x, 4.0), y + 10.0, HEIGHT - RAIL)
+for unit in (x, x + PITCH):
+    cell.device(PMOS, {"w": "5u", "l": "4u", "ng": 1}, unit, y)
+    cell.box("GatPoly", unit + 0.34, y + 5.0, unit + 4.34, y + 5.7)
 
-# The pg pad sits at the source end of the gate, away from the k drain.
-cell.box("GatPoly", x + 2.5, y + 10.1, x + 4.34, y + 10.8)
-gate_contact(x + 3.45, y + 10.5)
-cell.box("Metal1", x + 3.2, y + 10.3, x + 3.7, y + 10.7)
-via1(x + 3.45, y + 10.5)
-cell.stub("pg", x + 3.45, y + 10.3, HEIGHT)
+# The units' own pSD boxes would stand 0.26 um apart (pSD.b asks 0.31 um).
+cell.box("pSD", x - 0.18, y - 0.4, x + PITCH + 4.86, y + 5.4)
+
+# k drains meet in the gap and drop to the k bus
+drain = x + 4.99
+cell.box("Metal1", drain - 0.54, y, drain + 0.54, y + 5.0)
+strip(drain, K_BUS[0], y, width=0.3)
+
+# sources to vdd, the right one merged with the Msw source strip
+strip(left(x), y + 5.0, HEIGHT - RAIL)
+cell.box("Metal1", x + PITCH + 4.45, y, right(MSW[0], 0.5) + 0.08, HEIGHT - RAIL)
+
+# The pg bar lies on the source side, away from the k drains.
+cell.box("GatPoly", x + 0.34, y + 5.3, x + PITCH + 4.34, y + 5.7)
+pg_x = x + 3.45
+gate_contact(pg_x, y + 5.5)
+cell.box("Metal1", pg_x - 0.25, y + 5.3, pg_x + 0.25, y + 5.7)
+via1(pg_x, y + 5.5)
+cell.stub("pg", pg_x, y + 5.3, HEIGHT)
 
 # --------------------------------------------------------------------------
 # Mk and Msw, kick path from vdd into ng
@@ -188,5 +202,20 @@ x = (right(d, 0.5) + right(d, 0.6)) / 2
 cell.box("Metal1", x - 0.15, NMOS_Y + 0.5, x + 0.15, PMOS_Y + 1.0)
 via1(x, sum(GATE_WIRE) / 2)
 cell.stub("started", x, GATE_WIRE[0] - 0.1, HEIGHT)
+
+# --------------------------------------------------------------------------
+# Fill exclusion over Ms
+# --------------------------------------------------------------------------
+# Magic reads Activ.nofill as an obstruction on the plane that also holds
+# poly, and it overwrites the gate ends there; so the Activ box leaves out
+# the drawn Activ and GatPoly, where no fill could go anyway.
+x, y = MS
+rows = kit.db.Region(kit.db.Box(kit.um(x - 0.62), kit.um(y - 0.62),
+                                kit.um(x + PITCH + 5.3), kit.um(y + 5.9)))
+drawn = kit.db.Region()
+for name in ("Activ", "GatPoly"):
+    drawn += kit.db.Region(cell.top.begin_shapes_rec(cell.layer(name)))
+for number in (1, 5, 8, 10, 30, 50, 67, 126):
+    cell.top.shapes(cell.layout.layer(number, 23)).insert(rows - drawn if number == 1 else rows)
 
 cell.write(kit.output_path("build/gds/licta_startup.gds"))

@@ -23,21 +23,6 @@ namespace eval ::licta::model {
 # Blocks from the schematic
 # --------------------------------------------------------------------------
 
-# device lines of subckt $cell whose model is in $models, as a subckt of $ports
-proc ::licta::model::block {circuits cell models ports name} {
-    set lines {}
-    set circuit [::licta::netlist::subckt $circuits $cell]
-    foreach words [dict get $circuit lines] {
-        foreach device [::licta::netlist::devices [dict create lines [list $words]]] {
-            if {[string tolower [lindex $device 2]] in $models} { lappend lines $words }
-        }
-    }
-    if {![llength $lines]} {
-        error "$cell holds no device of $models"
-    }
-    return [::licta::netlist::text [dict create ports $ports lines $lines] $name]
-}
-
 proc ::licta::model::named_device {circuits cell name ports block} {
     set circuit [::licta::netlist::subckt $circuits $cell]
     foreach words [dict get $circuit lines] {
@@ -55,12 +40,14 @@ proc ::licta::model::named_device {circuits cell name ports block} {
 proc ::licta::model::core_points {circuits} {
     variable block_temps
     set q1 [named_device $circuits licta_core XQ1 {qb vss} licta_q1]
-    set r1 [block $circuits licta_core {rhigh rppd} {r1t vss} licta_r1]
+    set r1 [::licta::netlist::r1_string $circuits licta_r1]
 
-    # R1 carries the same current as Q1 through a unity CCCS
+    # R1 carries the same current as Q1 through a unity CCCS; the trim
+    # switches hold code 0, ST0 to ST4 on and ST5 off
     set body [list $q1 $r1 \
         "Iq 0 qsense dc 10u" "Vq qsense qb 0" "Xq1 qb 0 licta_q1" \
-        "Fr 0 r1t Vq 1" "Xr1 r1t 0 licta_r1" ".control"]
+        "Vsw on 0 {vdd}" \
+        "Fr 0 r1t Vq 1" "Xr1 r1t 0 on on on on on 0 licta_r1" ".control"]
     foreach temp $block_temps {
         lappend body "option temp=$temp" "dc Iq 4u 16u 0.05u" \
             "wrdata core_[slug $temp].txt v(qb) v(r1t)"
@@ -159,6 +146,8 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
         "wrdata $name.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) supply"
     set body [join [list \
         "Vdd     vdd   0 {vdd}" \
+        "Vdd12   supply12 0 {vdd12}" \
+        "Rdd12   supply12 vdd12 10" \
         "Ven     drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)" \
         "Rsource drive en 1k" \
         $instance \
@@ -187,7 +176,7 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
 ::licta::command::report {
     set circuits [::licta::netlist::read [file join $::licta::model::root build netlist licta.spice]]
     set flat [::licta::netlist::text [::licta::command::flat_licta] licta]
-    set dut "Xdut vdd 0 en ready iout0 iout1 iout2 iout3 licta"
+    set dut "Xdut vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta"
 
     set core [::licta::model::core_points $circuits]
     set mirror [::licta::model::mirror_points $circuits $core]

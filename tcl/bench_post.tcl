@@ -22,11 +22,13 @@ if {[catch {
         }
         ramp {
             set figures [::licta::figures::legs $pairs]
+            ::licta::figures::require $pairs {dip_start}
             set table [::licta::wave::read_table [file join $env(SIGNOFF_DIR) ramp_wave.txt] \
                 {supply ready leg0 leg1 leg2 leg3}]
-            set figures [dict merge $figures \
-                [::licta::wave::ramp_figures $table {leg0 leg1 leg2 leg3}]]
-            set names {ileg_lo_ua ready_guard_ns ready_supply_v legs_settled_us}
+            set figures [dict merge $figures [::licta::wave::ramp_figures $table \
+                {leg0 leg1 leg2 leg3} 5e-6 [dict get $pairs dip_start]]]
+            set names {ileg_lo_ua ready_guard_ns ramp_guard_ns dip_guard_ns dip_fall_lag_ns
+                       ready_supply_v legs_settled_us}
         }
         drift {
             set figures [::licta::figures::drift $pairs]

@@ -16,6 +16,14 @@ proc ::licta::command::setting {name} {
     return $::env($name)
 }
 
+# a setting that may be empty, such as the seed of a nominal run
+proc ::licta::command::optional {name} {
+    if {![info exists ::env($name)]} {
+        return ""
+    }
+    return $::env($name)
+}
+
 # the flat licta of the netlist that signoff hands over
 proc ::licta::command::flat_licta {} {
     set circuits [::licta::netlist::read [setting SIGNOFF_NETLIST]]
@@ -37,9 +45,11 @@ proc ::licta::command::enabled_licta {} {
     variable root
     return [join [list \
         "Vdd     vdd   0 {vdd}" \
+        "Vdd12   supply12 0 {vdd12}" \
+        "Rdd12   supply12 vdd12 10" \
         "Ven     drive 0 pulse(0 {vdd} 1u 1n 1n 5u 50u)" \
         "Rsource drive en 1k" \
-        "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 licta" \
+        "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta" \
         ".include [file join $root benches loads.spice]"] \n]
 }
 

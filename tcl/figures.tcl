@@ -113,6 +113,18 @@ proc ::licta::figures::loop_peak {pairs frequency magnitude} {
 # --------------------------------------------------------------------------
 
 # difference of every pair of the four legs, in % of the nominal current
+# the value of largest magnitude, with its sign
+proc ::licta::figures::worst_signed {values} {
+    if {![llength $values]} {
+        error "no values to pick a worst from"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
 proc ::licta::figures::leg_pairs {pairs nominal} {
     set names {leg0 leg1 leg2 leg3}
     require $pairs $names

@@ -536,8 +536,9 @@ proc ::licta::estimate::op_deck {netlist devices kit models osdi} {
         ".temp 27" \
         ".param vdd=3.3" \
         "Vdd  vdd 0 {vdd}" \
+        "Vdd12 vdd12 0 1.2" \
         "Ven  en  0 {vdd}" \
-        "Xdut vdd 0 en ready iout0 iout1 iout2 iout3 licta" \
+        "Xdut vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta" \
         ".include [file join $root benches loads.spice]" \
         ".control"]
     foreach file $osdi { lappend lines "pre_osdi $file" }

@@ -289,3 +289,19 @@ proc ::licta::netlist::find_mos {circuit model channel not_gates} {
     }
     return $found
 }
+
+# R1 of licta_core with its trim segments and their switches, as a
+# subcircuit of r1t, vss and the six switch gates
+proc ::licta::netlist::r1_string {circuits name} {
+    set lines {}
+    foreach words [dict get [subckt $circuits licta_core] lines] {
+        set device [lindex [devices [dict create lines [list $words]]] 0]
+        if {[string tolower [lindex $device 2]] in {rhigh rppd} || [string match -nocase XST* [lindex $words 0]]} {
+            lappend lines $words
+        }
+    }
+    if {![llength [lsearch -all -nocase -glob $lines XST*]]} {
+        error "licta_core holds no trim switch"
+    }
+    return [text [dict create ports {r1t vss tb0 tb1 tb2 tb3 tb4 tb5} lines $lines] $name]
+}

@@ -236,8 +236,11 @@ proc ::licta::wave::ready_high {supply ready {floor 1.0}} {
 }
 
 # ready_guard_ns over every rise of ready against the last 5% excursion of any
-# leg, and the supply at the last rise; final values from the last window
-proc ::licta::wave::ramp_figures {table legs {window 5e-6}} {
+# leg before it, and the supply at the last rise; final values from the last
+# window. With dip_start, the rises after it are scored against the legs'
+# recovery from the dip, and a ready that never falls through a dip scores
+# minus the time that it stayed high with a leg outside the band.
+proc ::licta::wave::ramp_figures {table legs {window 5e-6} {dip_start {}}} {
     set time   [dict get $table time]
     set supply [dict get $table supply]
     set ready  [dict get $table ready]
@@ -246,22 +249,38 @@ proc ::licta::wave::ramp_figures {table legs {window 5e-6}} {
     if {$start <= [lindex $time 0]} {
         error "the table is shorter than its final window"
     }
+    set ramp_end [expr {$dip_start eq "" ? $stop : $dip_start}]
+    if {$dip_start ne "" && $dip_start >= $start} {
+        error "the dip starts inside the final window"
+    }
 
     set last_bad [lindex $time 0]
+    set dip_first {}
+    set dip_last {}
     foreach leg $legs {
         set y [dict get $table $leg]
         set final [mean $time $y $start $stop]
         if {$final == 0} {
             error "$leg carries no current at the end of the ramp"
         }
-        set last_bad [expr {max($last_bad, [last_outside $time $y [lindex $time 0] $stop $final 0.05])}]
+        set last_bad [expr {max($last_bad, [last_outside $time $y [lindex $time 0] $ramp_end $final 0.05])}]
+        if {$dip_start ne ""} {
+            set first [first_outside $time $y $dip_start $stop $final 0.05]
+            if {$first ne ""} {
+                set dip_first [expr {$dip_first eq "" ? $first : min($dip_first, $first)}]
+                set last [last_outside $time $y $dip_start $stop $final 0.05]
+                set dip_last [expr {$dip_last eq "" ? $last : max($dip_last, $last)}]
+            }
+        }
     }
 
     set rises {}
+    set falls {}
     set previous 0
     foreach t $time v $supply r $ready {
         set high [ready_high $v $r]
         if {$high && !$previous} { lappend rises [list $t $v] }
+        if {!$high && $previous} { lappend falls $t }
         set previous $high
     }
     if {!$previous} {
@@ -269,8 +288,39 @@ proc ::licta::wave::ramp_figures {table legs {window 5e-6}} {
     }
     set guard 1e99
     foreach rise $rises {
-        set guard [expr {min($guard, [lindex $rise 0] - $last_bad)}]
+        if {[lindex $rise 0] < $ramp_end} {
+            set guard [expr {min($guard, [lindex $rise 0] - $last_bad)}]
+        }
     }
-    return [dict create ready_guard_ns [expr {$guard * 1e9}] \
-                ready_supply_v [lindex $rises end 1] legs_settled_us [expr {$last_bad * 1e6}]]
+    set figures [dict create ramp_guard_ns [expr {$guard * 1e9}] \
+                     ready_supply_v [lindex $rises end 1] legs_settled_us [expr {$last_bad * 1e6}]]
+
+    if {$dip_start ne ""} {
+        if {$dip_first eq ""} {
+            error "no leg leaves its band in the dip"
+        }
+        set dip_guard 1e99
+        set recovered 0
+        foreach rise $rises {
+            if {[lindex $rise 0] > $dip_start} {
+                set dip_guard [expr {min($dip_guard, [lindex $rise 0] - $dip_last)}]
+                set recovered 1
+            }
+        }
+        if {!$recovered} {
+            set dip_guard [expr {$dip_first - $dip_last}]
+        }
+        # the fall is only reported: ready lags a supply that falls faster
+        # than pg can follow
+        set fall {}
+        foreach t $falls {
+            if {$t > $dip_start} { set fall $t; break }
+        }
+        set lag [expr {$fall eq "" ? $dip_last - $dip_first : $fall - $dip_first}]
+        dict set figures dip_guard_ns [expr {$dip_guard * 1e9}]
+        dict set figures dip_fall_lag_ns [expr {$lag * 1e9}]
+        set guard [expr {min($guard, $dip_guard)}]
+    }
+    dict set figures ready_guard_ns [expr {$guard * 1e9}]
+    return $figures
 }

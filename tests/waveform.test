@@ -166,4 +166,45 @@ test wave-5.4 {ramp guard: ready low at the end fails} -body {
     ::licta::wave::ramp_figures $table {leg0}
 } -returnCodes error -result {ready is not high at the end of the ramp}
 
+# the same ramp, then a dip at 30 us: the leg leaves its band at 30.01 us
+# and is back at 30.58 us
+set dip_supply {0 0 10e-6 3.3 30e-6 3.3 30.1e-6 1.0 30.3e-6 1.0 30.4e-6 3.3 45e-6 3.3}
+set dip_leg    {0 0 7e-6 0 8e-6 9.5e-6 9e-6 10e-6 30e-6 10e-6 30.1e-6 5e-6 30.4e-6 5e-6 30.6e-6 10e-6 45e-6 10e-6}
+set dip_flat   {0 0 5e-6 0 6e-6 10e-6 45e-6 10e-6}
+
+test wave-5.5 {dip: ready back 1 us after the legs, fall lag reported} -body {
+    set ready {0 0 10e-6 0 10.001e-6 3.3 30.049e-6 3.3 30.05e-6 0 31.579e-6 0 31.58e-6 3.3 45e-6 3.3}
+    set table [pwl_table [list supply $dip_supply ready $ready leg0 $dip_leg leg1 $dip_flat]]
+    set f [::licta::wave::ramp_figures $table {leg0 leg1} 5e-6 30e-6]
+    format "%.1f %.1f %.1f %.1f" [dict get $f ready_guard_ns] [dict get $f ramp_guard_ns] \
+        [dict get $f dip_guard_ns] [dict get $f dip_fall_lag_ns]
+} -result {1000.0 2001.0 1000.0 40.0}
+
+test wave-5.6 {dip: ready high through the dip is negative, either leg order} -body {
+    set ready {0 0 10e-6 0 10.001e-6 3.3 45e-6 3.3}
+    set table [pwl_table [list supply $dip_supply ready $ready leg0 $dip_leg leg1 $dip_flat]]
+    set a [::licta::wave::ramp_figures $table {leg0 leg1} 5e-6 30e-6]
+    set b [::licta::wave::ramp_figures $table {leg1 leg0} 5e-6 30e-6]
+    list [format %.1f [dict get $a ready_guard_ns]] [format %.1f [dict get $a dip_fall_lag_ns]] \
+        [expr {[dict get $a ready_guard_ns] == [dict get $b ready_guard_ns]}]
+} -result {-570.0 570.0 1}
+
+test wave-5.7 {dip: ready back before the legs recover is negative} -body {
+    set ready {0 0 10e-6 0 10.001e-6 3.3 30.049e-6 3.3 30.05e-6 0 30.499e-6 0 30.5e-6 3.3 45e-6 3.3}
+    set table [pwl_table [list supply $dip_supply ready $ready leg0 $dip_leg]]
+    format %.1f [dict get [::licta::wave::ramp_figures $table {leg0} 5e-6 30e-6] ready_guard_ns]
+} -result {-80.0}
+
+test wave-5.8 {dip: a dip inside the final window fails} -body {
+    set ready {0 0 10e-6 0 10.001e-6 3.3 45e-6 3.3}
+    set table [pwl_table [list supply $dip_supply ready $ready leg0 $dip_leg]]
+    ::licta::wave::ramp_figures $table {leg0} 5e-6 41e-6
+} -returnCodes error -result {the dip starts inside the final window}
+
+test wave-5.9 {dip: legs that never leave their band fail} -body {
+    set ready {0 0 10e-6 0 10.001e-6 3.3 45e-6 3.3}
+    set table [pwl_table [list supply $dip_supply ready $ready leg0 $dip_flat]]
+    ::licta::wave::ramp_figures $table {leg0} 5e-6 30e-6
+} -returnCodes error -result {no leg leaves its band in the dip}
+
 cleanupTests

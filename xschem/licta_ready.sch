@@ -260,7 +260,7 @@ C {lab_pin.sym} 1060 130 2 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 100 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {rated L} 1130 80 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 300 0 0 {name=BP2
-w=1u
+w=4u
 l=0.5u
 ng=1
 m=1
@@ -605,6 +605,19 @@ C {lab_pin.sym} 2620 1070 2 0 {name=l154 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 2620 1130 2 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 1100 2 0 {name=l156 sig_type=std_logic lab=vss}
 T {clears Cd on disable} 2690 1080 0 0 0.20 0.20 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1300 0 0 {name=Ncs
+w=2u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 1300 0 0 {name=lNcsg sig_type=std_logic lab=sl}
+C {lab_pin.sym} 2620 1270 2 0 {name=lNcsd sig_type=std_logic lab=cd}
+C {lab_pin.sym} 2620 1300 2 0 {name=lNcsb sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1330 2 0 {name=lNcss sig_type=std_logic lab=vss}
+T {empties Cd on any supply\ntrip, 1 pF in under 20 ns} 2690 1280 0 0 0.20 0.20 {layer=8}
 T {Schmitt trigger} 3080 -230 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3120 -100 0 0 {name=SP1
 w=1u
@@ -724,6 +737,32 @@ C {lab_pin.sym} 3660 270 2 0 {name=l190 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 3660 300 2 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3660 330 2 0 {name=l192 sig_type=std_logic lab=ready}
 T {en_b nearest the output} 3730 280 0 0 0.20 0.20 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4160 -100 0 0 {name=Ho1
+w=4u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4140 -100 0 0 {name=lHo1g sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 4180 -130 2 0 {name=lHo1d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -100 2 0 {name=lHo1b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 -70 2 0 {name=lHo1s sig_type=std_logic lab=o1}
+T {holds o1 at vdd when disabled,\nas wide as OP2, whose gate kicks it} 4250 -120 0 0 0.20 0.20 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4160 100 0 0 {name=Ho2
+w=4u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4140 100 0 0 {name=lHo2g sig_type=std_logic lab=en_i}
+C {lab_pin.sym} 4180 70 2 0 {name=lHo2d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 100 2 0 {name=lHo2b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 130 2 0 {name=lHo2s sig_type=std_logic lab=o2}
+T {holds o2 at vdd when disabled,\nas wide as OP2, whose gate kicks it} 4250 80 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 500 0 0 {name=ON1
 w=1u
 l=0.6u

@@ -2,7 +2,7 @@
 # coupling_bench.tcl  Extracted coupling from switching nets into pg
 # ==========================================================================
 
-source [file join [file dirname [info script]] command.tcl]
+source [file join [file dirname [info script]] .. tcl command.tcl]
 
 ::licta::command::report {
     set flat [::licta::command::flat_licta]

@@ -2,21 +2,22 @@
 # operating_bench.tcl  Leg mirror headroom and comparator sink ratio
 # ==========================================================================
 
-source [file join [file dirname [info script]] command.tcl]
+source [file join [file dirname [info script]] .. tcl command.tcl]
 
-proc only {found what} {
-    if {[llength $found] != 1} {
-        error "expected one $what, found [llength $found] ([join $found])"
+# the first of $count devices found, as the leg's units are alike
+proc pick {found what count} {
+    if {[llength $found] != $count} {
+        error "expected $count $what, found [llength $found] ([join $found])"
     }
-    return [string tolower [lindex $found 0]]
+    return [string tolower [lindex [lsort $found] 0]]
 }
 
 ::licta::command::report {
     set flat [::licta::command::flat_licta]
-    set mirror [only [::licta::netlist::find_mos $flat sg13_hv_pmos {xmirror_x0 vdd} {off_b}] \
-        "leg 0 mirror PMOS"]
-    set sink [only [::licta::netlist::find_mos $flat sg13_hv_nmos {xready_cmp vss} {off}] \
-        "comparator sink NMOS"]
+    set mirror [pick [::licta::netlist::find_mos $flat sg13_hv_pmos {xmirror_x0 vdd} {off_b}] \
+        "units of the leg 0 mirror PMOS" 2]
+    set sink [pick [::licta::netlist::find_mos $flat sg13_hv_nmos {xready_cmp vss} {off}] \
+        "comparator sink NMOS" 1]
     set psp "n.xdut.$mirror.nsg13_hv_pmos"
     set nsink "n.xdut.$sink.nsg13_hv_nmos"
 

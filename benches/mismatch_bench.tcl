@@ -2,7 +2,7 @@
 # mismatch_bench.tcl  Leg pairs and core arm current of one sample
 # ==========================================================================
 
-source [file join [file dirname [info script]] command.tcl]
+source [file join [file dirname [info script]] .. tcl command.tcl]
 
 ::licta::command::report {
     set flat [::licta::command::flat_licta]
@@ -43,4 +43,11 @@ echo "arm $&arm" >> mismatch.txt
         puts [format "leg_delta_%s_pct = %.6g" $pair $delta]
     }
     puts [format "core_arm_ua = %.6g" [expr {1e6 * abs([dict get $pairs arm])}]]
+
+    # systematic copy error of the drawn legs against P2's arm
+    set ratios {}
+    foreach leg {leg0 leg1 leg2 leg3} {
+        lappend ratios [expr {100 * ([dict get $pairs $leg] / abs([dict get $pairs arm]) - 1)}]
+    }
+    puts [format "leg_core_ratio_pct = %.6g" [::licta::figures::worst_signed $ratios]]
 }

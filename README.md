@@ -11,18 +11,21 @@ sets VBE across R1, a string of rhigh and rppd units whose share of rhigh
 measured VBE slope, so R1 partly tracks VBE. A static start-up kick is
 released by a sense copy of the core current. ready is gated by that release,
 by a current comparator whose copies run through the leg cascodes, by a
-supply monitor on the core's own headroom and by an RC delay. Licta runs from
-3.0 to 3.6 V and from -40 to 125 C, wakes well within 2 us of enable and
-draws a few nanoamperes when off.
+supply monitor on the core's own headroom and by an RC delay. R1 is trimmed
+by a signed six-bit code from the 1.2 V domain (trim0 to trim5), taken at
+each enable edge through level shifters and a latch. Licta runs from 3.0 to
+3.6 V and from -40 to 125 C, wakes well within 2 us of enable and draws a
+few nanoamperes when off.
 
 ## 1 Block diagram
 
-The five leaf cells are xschem schematics, and the top level
+The six leaf cells are xschem schematics, and the top level
 (spice/licta.spice) is a SPICE subcircuit that wires them. Each leaf is drawn
 by its own KLayout script in layout/, and layout/licta.py joins them into the
 top cell licta.
 
 ```
+ trim0..5 (1.2 V) ─> licta_shift ─ tb0..tb5 (held while en is high) ─> R1's trim switches in licta_core
  en ─> licta_pdn ─ en_b, en_i ─────────────────────────> licta_ready ─> ready
           │  └─ RC delay ─ off, off_b ─> clamps            ^  ^  ^ started
           v                                                 │  │  └ ng (supply monitor)
@@ -33,82 +36,95 @@ top cell licta.
 
 | Cell | Function |
 |---|---|
-| licta_core | Q1, the N1/N2 and P1/P2 pairs and R1; 10 uA in each arm |
+| licta_core | Q1, the N1/N2 and P1/P2 pairs and R1 with six trim segments and their switches; 10 uA in each arm at code 0 |
+| licta_shift | six level shifters from vdd12, a vdd12-good detector and a latch that takes the code from the enable edge to the kick's release |
 | licta_startup | kick into ng until a pg copy charges Ck; gives started |
 | licta_pdn | enable inverters, the RC clamp delay, pg and ng clamps |
-| licta_mirror | four cascoded legs, the replica cascode bias pc, holds on the leg nodes |
+| licta_mirror | four cascoded legs, each two of P2's units, the quarter-current replica bias pc, holds on the leg nodes |
 | licta_ready | 2:1 cascoded core copies against a half-nominal rhigh sink, cmp buffer, supply monitor, Rd/Cd delay, Schmitt trigger, NOR with en_b |
 
 The drawn top cell is shown below (doc/layout.png, written from the GDS by
 layout/picture.py through `make picture`). The leaves sit in one row on a
 common vss rail, and the nets between them run in a channel above the row.
 pg, ng and pc run on Metal4 between vss tracks over a vss Metal3 plane, so
-every switching stub that crosses them passes under a shield.
+every switching stub that crosses them passes under a shield, and a vss
+sheet on Metal5 covers them and the core and mirror. vdd, vss and vdd12 run
+as TopMetal1 stripes along the block with their pins there. The row is not
+yet the compact floorplan of the specification's area budget (see the
+pending list).
 
 ![Licta top cell](doc/layout.png)
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/licta.toml` (kind models)
-on the extracted netlist of the drawn top cell, at the corner shown and over
-each row's supplies and temperatures, except leg_current_drawn, which comes
-from `signoff run signoff/licta_layout.toml` (kind analog). The corners are tt
-(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff,
-3.6 V, 125 C, bcs passives). The rows below the rule are the project's own,
-which tighten the specification's where the design review asked.
+Every figure below comes from `signoff run signoff/licta.toml --only spec`
+(kind models) on the extracted netlist of the drawn top cell with the trim,
+at code 0 unless a row says otherwise, run before the first commit of the
+trim; pg_coupling comes from the same bench after the off strap of licta_core
+was moved, and block_area from `signoff run signoff/licta_layout.toml`. The
+corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
+fast_hot (ff, 3.6 V, 125 C, bcs passives), with vdd12 at 1.2, 1.08 and
+1.32 V. The rows below the rule are the project's own, which tighten the
+specification's where the design review asked or judge the trim.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| leg_current_typ | 9.5 to 10.5 uA | 9.909 uA | tt | met, extracted |
-| leg_current_low | at least 6.5 uA | 7.972 uA | slow_cold, -40 C, 3.0 V | met, extracted |
-| leg_current_high | at most 13.5 uA | 12.444 uA | fast_hot, -40 C, 3.6 V | met, extracted |
-| leg_spread_low, leg_spread_high | 0.65 to 1.35 of typical | 0.804, 1.256 | | met, extracted |
-| drift_typ | at most 10% | 2.07% | tt, -40 to 125 C | met, extracted |
-| drift_typ_stretch | at most 5% | 2.07% | tt | met, extracted (stretch) |
-| leg_settle | at most 2 us | 0.437 us | slow_cold, 125 C, 3.0 V | met, extracted |
-| leg_settle_stretch | at most 0.5 us | 0.437 us | slow_cold, 125 C, 3.0 V | met, extracted (stretch) |
-| ready_time | at most 3 us | 0.965 us | slow_cold, -40 C, 3.0 V | met, extracted |
-| ready_guard | at least 0 ns | 50.4 ns | fast_hot, 125 C, 3.6 V | met, extracted |
-| ramp_start | at least 6.5 uA | 7.972 uA | slow_cold, 10 us ramp | met, extracted |
-| leg_mismatch | within 3% (3 sigma) | 1.79% | tt, 40 fixed-seed samples | met, extracted |
-| off_current | at most 100 nA | 3.49 nA | fast_hot, 125 C | met, extracted |
-| on_current | at most 80 uA | 50.93 uA | tt | met, extracted |
+| leg_current_typ | 9.5 to 10.5 uA | 10.066 uA | tt | met, extracted |
+| leg_current_low | at least 6.5 uA | 8.130 uA | slow_cold, -40 C, 3.0 V | met, extracted |
+| leg_current_high | at most 13.5 uA | 12.667 uA | fast_hot, -40 C, 3.6 V | met, extracted |
+| leg_spread_low, leg_spread_high | 0.65 to 1.35 of typical | 0.808, 1.258 | | met, extracted |
+| drift_typ | at most 10% | 1.75% | tt, -40 to 125 C | met, extracted |
+| drift_typ_stretch | at most 5% | 1.75% | tt | met, extracted (stretch) |
+| leg_settle | at most 2 us | 0.405 us | slow_cold, -40 C, 3.6 V | met, extracted |
+| leg_settle_stretch | at most 0.5 us | 0.405 us | slow_cold, -40 C, 3.6 V | met, extracted (stretch) |
+| ready_time | at most 3 us | 0.955 us | slow_cold, -40 C, 3.0 V | met, extracted |
+| ready_guard | at least 0 ns | 50.7 ns | fast_hot, 125 C, 3.6 V | met, extracted |
+| ramp_start | at least 6.5 uA | 8.130 uA | slow_cold, 10 us ramp | met, extracted |
+| leg_mismatch | within 3% (3 sigma) | 1.86% | tt, 40 fixed-seed samples | met, extracted |
+| off_current | at most 100 nA | 5.69 nA | fast_hot, 125 C | met, extracted |
+| on_current | at most 80 uA | 37.6 uA | tt | met, extracted |
 | core_loop_gain | at most 0.5 | 0.268 | fast_hot | met, extracted |
-| leg_current_drawn | 6.5 to 13.5 uA | 7.972 to 12.405 uA | slow_cold, fast_hot | met, extracted (licta_layout) |
-| model_agreement | at most 3% | 1.16% | slow_cold, -40 C | met, model against extracted |
-| ready_guard_margin | at least 20 ns | 50.4 ns | fast_hot, 125 C, 3.6 V | met, extracted |
-| ramp_ready_guard | at least 0 ns | 1091 ns | fast_hot, 10 us ramp | met, extracted |
-| mirror_headroom | at least 0.1 V | 0.151 V | slow_cold, 125 C, 3.0 V | met, extracted |
-| compliance | within 1% | 0.015% | slow_cold, -40 C, 3.6 V | met, extracted |
-| pg_coupling | at most 1 fF | 0.094 fF | extraction | met, extracted |
+| model_agreement | at most 3% | 0.23% | tt, 125 C (the one corner run after the model's R1 took the switches) | met at tt, model against extracted |
+| ready_guard_margin | at least 20 ns | 50.7 ns | fast_hot, 125 C, 3.6 V | met, extracted |
+| ramp_ready_guard | at least 0 ns | 81.8 ns | fast_hot, 1 ms ramp and dip | met, extracted |
+| mirror_headroom | at least 0.1 V | 0.392 V | slow_cold, 125 C, 3.0 V (operating bench alone) | met, extracted |
+| compliance | within 1% | 0.006% | fast_hot, 125 C, 3.6 V | met, extracted |
+| pg_coupling | at most 1 fF | 0.088 fF | extraction | met, extracted |
+| leg_core_ratio | within 0.3% | -0.200% | slow_cold, -40 C, 3.0 V | met, extracted |
+| node_overshoot | at most 0.1 V | 0.66 V | fast_hot, 125 C, 3.6 V | missed, pending |
+| ripple_shift | within 0.1% | -0.002% | slow_cold, 1 MHz | met, extracted |
+| vdd12_off_current | at most 20 nA | 12.7 nA | fast_hot, 125 C | met, extracted |
+| trim_error | within 1% | 0.35% | slow_cold (code -17) | met, extracted |
+| trim_window | within 5% | -2.94% | fast_hot (code +28) | met, extracted |
+| trim_dnl | within 0.5 step | 0.13 step | slow_cold | met, schematic ladder through the shifters |
+| trim_monotonic | 1 | 1 | every corner | met |
+| trim_drift | within 0.3% | 0.50% | fast_hot (code +28) | missed, pending |
+| trim_dnl_mismatch | within 0.5 step | -0.26 step | tt, 20 samples | met, schematic ladder |
+| trim_monotonic_mismatch | 1 | 1 | tt, 20 samples | met, schematic ladder |
+| shift_absent, shift_late, shift_hold | within 0.1% | 0.000% | every corner | met, extracted |
+| shift_next | at least 10% | 18.8% | slow_cold | met, extracted |
+| shift_vdd_current | at most 10 nA | 0.85 nA | fast_hot | met, schematic block |
+| block_area | at most 15,000 um2 | 45,870 um2 | drawing | missed, pending |
 
-leg_mismatch takes, in each sample, the pair of the four legs that lies
-furthest apart, with its sign. A 200-sample run of the same bench at tt
-(`signoff sim signoff/licta.toml mismatch --corner tt --samples 200`) finished
-every sample and gave 1.90%. The drawn checks of signoff/licta_layout.toml
-found zero DRC errors and an LVS match on all six cells, and the LEF
-abstract of licta (build/lef/licta.lef, `make lef`) passes its lef check.
-The three planted faults are caught: R1's unit lengths swapped in the
-drawing and the schematic fail leg_current_typ (7.14 uA), N2 drawn at half
-the width of N1 fails model_agreement (15 to 28% at tt), and a vdd via left
-out of the top cell fails LVS.
+The trim search (benches/trim_bench.tcl) reads DNL and monotonicity from the
+schematic's licta_shift and R1 string, every code captured through the pins
+and the latch, and from R1 alone with its gates driven in the mismatch
+samples. It then runs the extracted cell untrimmed, at the three codes around
+the ladder's prediction and at the chosen code over supply and temperature.
+The step is 0.96% of R1. The shift bench (benches/shift_bench.tcl) runs the
+extracted cell through a power-up with vdd12 20 us late, a code change while
+enabled, the next enable edge and an enable edge with vdd12 off. The drawn
+checks of signoff/licta_layout.toml found zero DRC errors and an LVS match
+on all seven cells, and `make antenna` (the kit's antenna deck, one thread)
+reports no item. The planted faults are R1's unit lengths swapped (caught by
+leg_current_typ), N2 drawn at half the width of N1 (model_agreement), a vdd
+via left out of the top cell (LVS) and two level-shifter outputs crossed in
+licta_shift (trim_dnl).
 
-The Verilog-A model (model/licta.va) takes its parameters at each corner
-from runs of Q1, R1 and the leg mirror alone at -25, 0, 50 and 100 C and
-from enable cycles of the whole circuit at 0 and 100 C (model/characterise.tcl,
-the model bench), and is judged against the extracted circuit at -40, 27
-and 125 C, where nothing is fitted. The datasheet (doc/datasheet.rst) gives
-the model's card, the fault-free current distribution, the mismatch estimate
-against the Monte Carlo run and the IDDQ window for the tester, and
-doc/porting.rst says what changed from the published cell. Over 300
-process-plus-mismatch samples at 27 C and 3.3 V (`make distribution`) the
-leg current is 9.81 uA with a sigma of 0.66 uA, and the window that a tester
-should use is 7.8 to 12.6 uA per leg (-21% to +27% of typical). The hand
-estimate of mismatch lies within the sampling band of the 200-sample Monte
-Carlo run for the core arm and every leg pair (`make mismatch-compare`).
-
-signoff/pending is empty: every row of the specification is met and every
-part is built.
+What is not met or not built yet stands in signoff/pending, which `make
+test` prints: node_overshoot, trim_drift, block_area and the items of the
+next steps (trim register, 1.2 V leg, the model and datasheet of the trimmed
+circuit).
 
 ## 3 Set-up
 
@@ -128,13 +144,16 @@ targets.
 | `make distribution` | the process-plus-mismatch run of the extracted licta at 27 C and 3.3 V, 300 samples |
 | `make plots` | the datasheet's curves from the drift, enable and distribution tables, and the layout picture |
 | `make lef`, `make model` | the LEF abstract and the compiled Verilog-A model, also built by `make test` |
+| `make antenna` | the kit's antenna deck on the top cell, one thread, and its count (signoff does not check antennas) |
 
 One bench at one corner runs as `signoff sim signoff/licta.toml BENCH --corner tt`.
-The plain decks in benches/ are bias, drift, enable, ramp, compliance and off.
-loop, mismatch, operating and coupling are command benches in tcl/ that read
-the flat extracted licta, because they reach inner nodes or devices (the
-core loop, the ammeter at R1, the leg mirror's vdsat and the comparator sink,
-the coupling capacitors). The model bench, model/characterise.tcl, is a
+The plain decks in benches/ are bias, drift, enable, ramp, compliance, off
+and ripple. loop, mismatch, operating, coupling, disable, trim and shift are
+command benches beside them that read the flat extracted licta, because they
+reach inner nodes or devices (the core loop, the ammeter at R1, the leg
+mirror's vdsat and the comparator sink, the coupling capacitors, every inner
+node on the disable edge) or run blocks of the schematic beside it. tcl/
+holds the procedures that they share. The model bench, model/characterise.tcl, is a
 command bench too, because it runs blocks of the schematic beside the
 extracted circuit and the compiled model. The Tcl scripts that form figures from the benches'
 tables are tested by `tclsh tests/all.tcl` on tables and netlists with known
@@ -151,6 +170,9 @@ the few inner nodes of switched-off stacks listed in doc/design_review.rst
 (section 4). That operating point needs more than ngspice's 100 DC
 iterations a gmin step, so both configurations set itl1=500, and every
 bench reaches it by gmin stepping rather than by the transient fallback.
+Both configurations also select ngspice's KLU solver, because the extracted
+cell's coupling capacitors made the default solver's factor most of each run
+(doc/failures.rst, note 17).
 
 The simulated netlist of the drawn top cell is Magic's extraction with Q1's
 self-heating switched off (tcl/quiet_q1.tcl, `make pex`), as in the
@@ -177,7 +199,8 @@ Licta needs the tools below, all found on PATH, and the IHP SG13G2 kit in
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off.
-.ci/run installs what a fresh machine lacks and runs `make test`. In a clean
-clone with an empty HOME, `make test` took 725 s on 8 cores and ended in
-`SIGNOFF PASS` on both configurations. Of that, the spec check of
-signoff/licta.toml took 385 s and its faults check 316 s.
+.ci/run installs what a fresh machine lacks and runs `make test`. With the
+trim drawn, both configurations end in `SIGNOFF OPEN`, with the missed rows
+and the parts not built yet on the pending list. The spec check of
+signoff/licta.toml alone took 20 minutes and 8,200 core-seconds on 8 cores
+before the first commit of the trim.
