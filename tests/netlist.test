@@ -88,10 +88,10 @@ test netlist-4.2 {SPICE scale suffixes} -body {
 test netlist-7.1 {R1 string keeps the resistors and trim switches, not N2} -body {
     ::licta::netlist::r1_string [::licta::netlist::read [case core_trim.spice]] r1
 } -result {.subckt r1 r1t vss tb0 tb1 tb2 tb3 tb4 tb5
-XRH1 r1t s1 vss rhigh w=1e-6 l=6.45e-6 m=1 b=0
-XRT0H1 s1 s0_1 vss rhigh w=4e-6 l=1.447e-6 m=1 b=0
-XRT0P2 s0_1 vss vss rppd w=4e-6 l=2.107e-6 m=1 b=0
-XST0 s1 tb0 vss vss sg13_hv_nmos w=80u l=0.6u ng=8 m=1
+XRH1 r1t s1 vss rhigh w=1e-6 l=6.45e-6 b=0
+XRT0H1 s1 s0_1 vss rhigh w=4e-6 l=1.447e-6 b=0
+XRT0P2 s0_1 vss vss rppd w=4e-6 l=2.107e-6 b=0
+XST0 s1 tb0 vss vss sg13_hv_nmos w=80u l=0.6u ng=8
 .ends r1}
 
 test netlist-7.2 {a core with no trim switch fails} -body {
