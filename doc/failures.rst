@@ -395,3 +395,18 @@ o1, o2 by the gate of OP2 when sl rises.
 
 Fix: a hold on fm (off_b), holds on o1 and o2 as wide as OP2, and BP2 four
 times wider. ks (0.15 V) and cmp (0.11 V) were left, see the pending list.
+
+23 Timestep too small in Q1 after the switch to KLU
+===================================================
+
+Seen in CI on a clean clone after the last layout changes (off strap of
+licta_core, en and ready apart): the enable bench at tt, -40 C, 3.0 V
+stopped at 1.21 us, the enable edge, with "Timestep too small" in Q1's VBIC
+instance.
+
+Cause: the same fragile path of the solver as in note 6. It moves with any
+change of the netlist or the solver.
+
+Fix: both configurations run with gmin at 1e-12 instead of 1e-13. The
+stopped deck then ran through, and so did the same deck at a reltol of
+5e-5, which was not kept.
