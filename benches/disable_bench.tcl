@@ -1,5 +1,5 @@
 # ==========================================================================
-# disable_bench.tcl  Node peaks and leg pulse on the disable edge
+# disable_bench.tcl  Node peaks on both edges and the disable pulse
 # ==========================================================================
 
 source [file join [file dirname [info script]] .. tcl command.tcl]
@@ -28,14 +28,32 @@ proc ::licta::disable_bench::inner_nets {flat} {
     return [lsort $nets]
 }
 
+# licta enabled at 1 us and 12 us for 5 us each, code 0 on the first edge
+# pair and -1 on the second, so every trim bit is scanned in both states
+proc ::licta::disable_bench::stimulus {} {
+    set lines [list \
+        "Vdd     vdd   0 {vdd}" \
+        "Vdd12   supply12 0 {vdd12}" \
+        "Rdd12   supply12 vdd12 10" \
+        "Ven     drive 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 12u 0 12.001u {vdd} 17u {vdd} 17.001u 0)" \
+        "Rsource drive en 1k" \
+        "Vcode   code  0 pwl(0 0 8u 0 8.001u {vdd12})"]
+    for {set bit 0} {$bit < 6} {incr bit} { lappend lines "Rtrim$bit code trim$bit 1k" }
+    lappend lines \
+        "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 licta" \
+        ".include [file join $::licta::command::root benches loads.spice]"
+    return $lines
+}
+
 ::licta::command::report {
     set flat [::licta::command::flat_licta]
     set nets [::licta::disable_bench::inner_nets $flat]
 
-    # the disable edge is at 6 us; peaks over the 3 us after it
+    # peaks over the 3 to 4 us after each edge; the pulse on the first disable edge
+    set windows {1u 4u 6u 10u 12u 15u 17u 20u}
     set lines [list ".control" "save v(vdd) i(v.xload0.vsense)"]
     foreach net $nets { lappend lines "save v(xdut.$net)" }
-    lappend lines "tran 1n 9u" \
+    lappend lines "tran 1n 20u 0 50n" \
         "meas tran pulse_peak max i(v.xload0.vsense) from=6u to=6.5u" \
         "meas tran pulse_floor avg i(v.xload0.vsense) from=8u to=9u" \
         "meas tran pulse_charge integ i(v.xload0.vsense) from=6u to=7u" \
@@ -43,15 +61,17 @@ proc ::licta::disable_bench::inner_nets {flat} {
         "echo \"pulse_floor \$&pulse_floor\" >> disable.txt" \
         "echo \"pulse_charge \$&pulse_charge\" >> disable.txt"
     foreach net $nets index [::licta::disable_bench::indices $nets] {
-        lappend lines "meas tran peak$index max v(xdut.$net) from=6u to=9u" \
-            "meas tran dip$index min v(xdut.$net) from=6u to=9u" \
-            "echo \"peak$index \$&peak$index\" >> disable.txt" \
-            "echo \"dip$index \$&dip$index\" >> disable.txt"
+        foreach {from to} $windows edge {0 1 2 3} {
+            lappend lines "meas tran peak${index}_$edge max v(xdut.$net) from=$from to=$to" \
+                "meas tran dip${index}_$edge min v(xdut.$net) from=$from to=$to" \
+                "echo \"peak${index}_$edge \$&peak${index}_$edge\" >> disable.txt" \
+                "echo \"dip${index}_$edge \$&dip${index}_$edge\" >> disable.txt"
+        }
     }
     lappend lines ".endc"
     set table [::licta::command::simulate disable \
-        [::licta::command::deck "Licta disable edge" [::licta::netlist::text $flat licta] \
-            "[::licta::command::enabled_licta]\n[join $lines \n]"]]
+        [::licta::command::deck "Licta enable and disable edges" [::licta::netlist::text $flat licta] \
+            "[join [::licta::disable_bench::stimulus] \n]\n[join $lines \n]"]]
     set pairs [::licta::figures::read_pairs $table]
 
     # the supply is flat, so a node's excursion is its peak against vdd
@@ -60,17 +80,23 @@ proc ::licta::disable_bench::inner_nets {flat} {
     set lowest 1e99
     set report {}
     foreach net $nets index [::licta::disable_bench::indices $nets] {
-        ::licta::figures::require $pairs [list peak$index dip$index]
-        set above [expr {[dict get $pairs peak$index] - $supply}]
-        set below [dict get $pairs dip$index]
+        set peaks {}
+        set dips {}
+        foreach edge {0 1 2 3} {
+            ::licta::figures::require $pairs [list peak${index}_$edge dip${index}_$edge]
+            lappend peaks [dict get $pairs peak${index}_$edge]
+            lappend dips [dict get $pairs dip${index}_$edge]
+        }
+        set above [expr {[tcl::mathfunc::max {*}$peaks] - $supply}]
+        set below [tcl::mathfunc::min {*}$dips]
         lappend report [format "%-24s %8.4f %8.4f" $net $above $below]
         if {$above > $worst} { set worst $above; set worst_net $net }
-        set lowest [expr {min($lowest, $below)}]
+        if {$below < $lowest} { set lowest $below; set lowest_net $net }
     }
     set fh [open [file join [::licta::command::setting SIGNOFF_DIR] nodes.txt] w]
-    puts $fh "# net, peak above vdd (V), lowest (V), 6 to 9 us"
+    puts $fh "# net, peak above vdd (V), lowest (V), after both edges at codes 0 and -1"
     puts $fh [join $report \n]
-    puts $fh "# worst $worst_net"
+    puts $fh "# highest $worst_net, lowest $lowest_net"
     close $fh
 
     ::licta::figures::require $pairs {pulse_peak pulse_floor pulse_charge}
