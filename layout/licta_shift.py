@@ -1,402 +1,498 @@
 # ==========================================================================
-# licta_shift.py     Trim level shifter and code latch layout
+# licta_shift.py     Trim level shifters and code latch in bit slices
 # ==========================================================================
 
 import kit
 
-RAIL = 2.0
-
 # --------------------------------------------------------------------------
-# Floorplan
+# Floorplan (um): rows from the vss rail up, bands shared by every slice
 # --------------------------------------------------------------------------
-N_Y      = 2.5             # bottom of the NMOS actives
-P_Y      = 9.9             # bottom of the PMOS actives
-HEIGHT   = P_Y + 5.0
-X0       = 0.6
-TRACK_LO = 2.7             # lowest Metal3 track centre; tracks at 0.42 um pitch
+RAIL      = 2.0
+HEIGHT    = 18.4
+LV_N_Y    = 2.6              # thin-oxide NMOS
+LV_GATE_Y = 3.3              # shared thin gate pad
+LV_P_Y    = 3.7              # thin-oxide PMOS in the vdd12 well
+VDD12_BAR = (4.9, 5.25)
+LV_WELL   = (3.39, 5.3)
+STRAP     = (5.45, 5.84)     # vss under the NMOS row
+THICK_Y   = 5.5              # ThickGateOx starts here
+N_Y       = 6.6
+N_BRIDGE  = (6.1, 6.35)
+P_Y       = 11.2
+P_BRIDGE  = (10.75, 11.0)    # below the PMOS row
+SHIELD_TOP = 16.2            # vss columns and lanes stop under the vdd rail
 
-# Metal2 lanes: a via lane is 0.2 um wide and a port stub 0.5 um, spaced 0.21 um
-LANE   = 0.1
-STUB   = 0.25
-SPACE  = 0.21
-VIA    = 0.145             # half the via pad along the lane
+# latch channel tracks on Metal2
+TRACK = {"d": 9.4, "m": 9.9, "mb": 10.4}
 
+# global band on Metal3 above the PMOS row, vss below it
+BAND = {"vss": 14.3, "w": 14.72, "wb": 15.14, "mg": 15.56, "mgb": 15.98}
+
+COLUMN  = 0.5                # vss column between slices
+PITCH   = 1.5                # latch column pitch
+LATCH_X = 5.5                # first latch column within a bit slice
 HV_N, HV_P, LV_N, LV_P = "nmosHV", "pmosHV", "nmos", "pmos"
-
-# --------------------------------------------------------------------------
-# Devices: name -> (pcell, w, l, drain, gate, source), as in licta_shift.sch
-# --------------------------------------------------------------------------
-DEVICES = {
-    "Mrs":  (HV_P, 0.5, 0.5, "det",  "en_i",  "vdd"),
-    "Mld1": (HV_P, 0.5, 0.5, "dl",   "en_b",  "vdd"),
-    "Mld2": (HV_P, 0.3, 20.0, "det",  "vss",   "dl"),
-    "Mds":  (HV_N, 1.0, 0.6, "det",  "vdd12", "dn"),
-    "Mde":  (HV_N, 0.5, 0.6, "dn",   "en_i",  "vss"),
-    "Mgp":  (HV_P, 0.5, 0.5, "good", "det",   "vdd"),
-    "Mgn":  (HV_N, 0.5, 0.6, "good", "det",   "vss"),
-    "Mbp":  (HV_P, 0.5, 0.5, "bad",  "good",  "vdd"),
-    "Mbn":  (HV_N, 0.5, 0.6, "bad",  "good",  "vss"),
-    "Mwp1": (HV_P, 0.5, 0.5, "wm",   "en_b",  "vdd"),
-    "Mwp2": (HV_P, 0.5, 0.5, "w",    "started", "wm"),
-    "Mwn1": (HV_N, 0.5, 0.6, "w",    "en_b",  "vss"),
-    "Mwn2": (HV_N, 0.5, 0.6, "w",    "started", "vss"),
-    "Mcp":  (HV_P, 0.5, 0.5, "wb",   "w",     "vdd"),
-    "Mcn":  (HV_N, 0.5, 0.6, "wb",   "w",     "vss"),
-}
-
-for k in range(6):
-    trim, tkb, sb, s, d, m, tb = (f"trim{k}", f"tkb{k}", f"sb{k}", f"s{k}",
-                                  f"d{k}", f"m{k}", f"tb{k}")
-    gx, hp, hn = f"gx{k}", f"hp{k}", f"hn{k}"
-    DEVICES.update({
-        f"Mlp{k}": (LV_P, 0.3, 0.5, tkb, trim, "vdd12"),
-        f"Mln{k}": (LV_N, 0.3, 0.13, tkb, trim, "vss"),
-        f"Mpa{k}": (HV_P, 0.3, 2.0, sb, s, "vdd"),
-        f"Mpb{k}": (HV_P, 0.3, 2.0, s, sb, "vdd"),
-        f"Mna{k}": (HV_N, 2.0, 0.6, sb, trim, "vss"),
-        f"Mnb{k}": (HV_N, 2.0, 0.6, s, tkb, "vss"),
-        f"Mtp{k}": (HV_P, 0.5, 0.5, m, "wb", d),
-        f"Mtn{k}": (HV_N, 0.5, 0.6, m, "w", d),
-        f"Mop{k}": (HV_P, 2.0, 0.5, tb, m, "vdd"),
-        f"Mon{k}": (HV_N, 1.0, 0.6, tb, m, "vss"),
-        f"Mhp{k}": (HV_P, 0.3, 0.5, hp, tb, "vdd"),
-        f"Mhq{k}": (HV_P, 0.3, 0.5, m, "w", hp),
-        f"Mhm{k}": (HV_N, 0.3, 0.6, m, "wb", hn),
-        f"Mhn{k}": (HV_N, 0.3, 0.6, hn, tb, "vss"),
-    })
-    # sign bit: tb5 = trim5 AND good, so that an absent vdd12 gives code 0
-    if k < 5:
-        DEVICES.update({
-            f"Mga{k}": (HV_P, 0.5, 0.5, gx, "bad", "vdd"),
-            f"Mgb{k}": (HV_P, 0.5, 0.5, d, sb, gx),
-            f"Mgc{k}": (HV_N, 0.5, 0.6, d, sb, "vss"),
-            f"Mgd{k}": (HV_N, 0.5, 0.6, d, "bad", "vss"),
-        })
-    else:
-        DEVICES.update({
-            f"Mga{k}": (HV_P, 0.5, 0.5, d, s, "vdd"),
-            f"Mgb{k}": (HV_P, 0.5, 0.5, d, "good", "vdd"),
-            f"Mgc{k}": (HV_N, 0.5, 0.6, d, s, gx),
-            f"Mgd{k}": (HV_N, 0.5, 0.6, gx, "good", "vss"),
-        })
-
-# --------------------------------------------------------------------------
-# Groups: NMOS row and PMOS row start together; a number is a gap in um
-# --------------------------------------------------------------------------
-LV_GROUP = ([1.11] + sum(([f"Mln{k}", 0.59] for k in range(6)), []),
-            [0.8] + sum(([f"Mlp{k}", 0.3] for k in range(6)), []))
-
-HV_GROUPS = [
-    (sum(([f"Mna{k}", f"Mnb{k}"] for k in range(6)), []),
-     sum(([f"Mpa{k}", f"Mpb{k}"] for k in range(6)), [])),
-    # the gap before the load holds the started stub
-    (["Mds", "Mde", "Mgn", "Mbn", "Mwn1", "Mwn2", "Mcn"],
-     ["Mrs", "Mgp", "Mbp", "Mwp1", "Mwp2", "Mcp", 0.7, "Mld1", "Mld2"]),
-] + [
-    ([f"Mgc{k}", f"Mgd{k}", f"Mtn{k}", f"Mon{k}", f"Mhm{k}", f"Mhn{k}"],
-     [f"Mga{k}", f"Mgb{k}", f"Mtp{k}", f"Mop{k}", f"Mhp{k}", f"Mhq{k}"])
-    for k in range(6)
-]
-HV_X = 14.2                # past the well spacing from the vdd12 well
-
-# shifter loads stand on end to save width
-ROTATED = {f"Mp{side}{k}" for side in "ab" for k in range(6)}
 
 cell = kit.Cell("licta_shift")
 
 
-def um(value):
+def r(value):
     return round(value, 3)
 
 
 # --------------------------------------------------------------------------
-# Placement
+# Drawing primitives
 # --------------------------------------------------------------------------
-class Placed:
-    def __init__(self, name, x, y, row):
-        self.name = name
-        self.pcell, self.w, self.l, self.drain, self.gate, self.source = DEVICES[name]
-        self.x, self.y, self.row = x, y, row
-        self.rotated = name in ROTATED
-
-    # active length plus the active space, which also parts the lanes
-    def pitch(self):
-        if self.rotated:
-            return 1.25
-        if self.pcell == LV_N:
-            return 1.1
-        return max(self.l + 0.89, 1.4)
+def m1(x1, y1, x2, y2):
+    cell.box("Metal1", x1, y1, x2, y2)
 
 
-def place_row(names, x, y, row):
-    placed = []
-    for item in names:
-        if not isinstance(item, str):
-            x += item
-            continue
-        device = Placed(item, x, y, row)
-        placed.append(device)
-        x += device.pitch()
-    return placed, x
+def m2(x1, y1, x2, y2):
+    cell.box("Metal2", x1, y1, x2, y2)
 
 
-placed = []
-n_row, n_end = place_row(LV_GROUP[0], X0, N_Y, "N")
-p_row, p_end = place_row(LV_GROUP[1], X0 + 0.31, P_Y, "P")
-placed += n_row + p_row
-x = HV_X
-for n_names, p_names in HV_GROUPS:
-    n_row, n_end = place_row(n_names, x, N_Y, "N")
-    p_row, p_end = place_row(p_names, x, P_Y, "P")
-    placed += n_row + p_row
-    x = max(n_end, p_end) + 0.1
-WIDTH = um(x + 0.3)
-by_name = {device.name: device for device in placed}
-
-# drawn port stubs: net -> preferred x, beside a gate or drain of the same net
-STUBS = {"vdd12": by_name["Mlp0"].x - 0.5,
-         "en_i":  by_name["Mrs"].x + 0.3,
-         "started": by_name["Mwp2"].x + 0.3,
-         "en_b":  by_name["Mld1"].x + 0.3}
-for k in range(6):
-    STUBS[f"trim{k}"] = by_name[f"Mlp{k}"].x
-    STUBS[f"tb{k}"] = by_name[f"Mop{k}"].x + 1.35
+def poly(x1, y1, x2, y2):
+    cell.box("GatPoly", x1, y1, x2, y2)
 
 
-# --------------------------------------------------------------------------
-# Terminals: rails straight, signals as via points for the router
-# --------------------------------------------------------------------------
-terminals = {}        # net -> list of (x, y, row)
+def strip(x, y1, y2):
+    m1(x - 0.08, y1, x + 0.08, y2)
 
 
-def terminal(net, x, y, row):
-    terminals.setdefault(net, []).append((um(x), um(y), row))
-
-
-def via1_pad(x, y, outward, across=False):
-    # the pad runs along the strip and reaches out toward the channel for area;
-    # across a rotated strip it lies flat
-    if across:
-        cell.box("Metal1", x - 0.145, y - 0.305, x + 0.145, y + 0.105)
-    else:
-        cell.box("Metal1", x - 0.105, min(y + outward * 0.305, y - 0.145),
-                 x + 0.105, max(y + outward * 0.305, y + 0.145))
+def via1(x, y, along="y"):
+    """Via1 with its Metal1 pad long in y (on a strip) or in x."""
     cell.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if along == "y":
+        m1(x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    else:
+        m1(x - 0.145, y - 0.105, x + 0.145, y + 0.105)
 
 
-def gate_pad(x, y, via=True):
+def via2(x, y):
+    cell.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def lane(x, y1, y2, half=0.1):
+    """Vertical Metal2 from a via at y1 to a via at y2."""
+    m2(x - half, min(y1, y2) - 0.145, x + half, max(y1, y2) + 0.145)
+
+
+def track(y, x1, x2, layer="Metal2"):
+    cell.box(layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+
+
+def contact(x, y, with_via=True):
+    """Gate contact on poly that is already drawn under it."""
     cell.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    cell.box("Metal1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    if via:
+    m1(x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    if with_via:
         cell.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-def rail_or_terminal(net, x, y, toward, device):
-    """A strip: to vss or vdd by Metal1, or a via for the router."""
-    if net == "vss":
-        cell.strip(x, RAIL - 0.2, y)
-    elif net == "vdd":
-        cell.strip(x, y, HEIGHT - RAIL + 0.2)
-    elif net == "vdd12":
-        cell.strip(x, y, VDD12_BAR[0] + 0.1)
+def band_drop(net, x, y):
+    """From a via at (x, y) up a Metal2 lane to the net's band track."""
+    lane(x, y, BAND[net])
+    via2(x, BAND[net])
+    band_x.setdefault(net, []).append(x)
+
+
+band_x = {}
+
+
+def mos(name, pcell, w, l, x, y, ng=1, rotation=0):
+    params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
+    if rotation:
+        cell.device(pcell, params, x + 0.3, y, rotation=1)
     else:
-        via1_pad(x, toward, 1 if device.row == "N" else -1)
-        terminal(net, x, toward, device.row)
+        cell.device(pcell, params, x, y)
 
 
-VDD12_BAR = (P_Y + 0.7, P_Y + 1.7)
+def left(x):
+    return x + 0.15
 
-for device in placed:
-    x, y, w, l = device.x, device.y, device.w, device.l
-    params = {"w": f"{w}u", "l": f"{l}u", "ng": 1}
-    if device.rotated:
-        cell.device(device.pcell, params, x + 0.3, y, rotation=1)
-        # drain at the bottom, source to vdd at the top, gate pad on the right
-        via1_pad(x + 0.15, y + 0.15, -1, across=True)
-        terminal(device.drain, x + 0.15, y + 0.15, "P")
-        cell.box("Metal1", x, y + l + 0.45, x + 0.3, HEIGHT - RAIL + 0.2)
-        cell.box("GatPoly", x + 0.3, y + 0.34, x + 0.83, y + 0.80)
-        gate_pad(x + 0.6, y + 0.62)
-        terminal(device.gate, x + 0.6, y + 0.62, "P")
-        continue
 
-    cell.device(device.pcell, params, x, y)
-    left, right = x + 0.15, x + l + 0.53
-    if device.pcell == LV_N:
-        right = x + 0.66
-    top = y + w
-    if device.row == "N":
-        edge, toward, outward, far = top, top - 0.15, 1, y
-    else:
-        edge, toward, outward, far = y, y + 0.15, -1, top
+def right(x, l):
+    return x + l + 0.53
 
-    # source on the left strip; rails are reached on the side away from the channel
-    rail_or_terminal(device.source, left, far, toward, device)
-    rail_or_terminal(device.drain, right, far, toward, device)
-
-    # gate pad toward the channel; a thin gate jogs over its source strip
-    gate_x = x + 0.34 + l / 2
-    if device.pcell in (LV_N, LV_P):
-        gate_x = left
-        cell.box("GatPoly", x, edge + outward * 0.25, x + 0.34 + l, edge + outward * 0.55)
-    pad_y = edge + outward * 0.40
-    cell.box("GatPoly", x + 0.34, edge, x + 0.34 + l, edge + outward * 0.55)
-
-    # an always-on gate drops to the vss rail on Metal1, past an empty stretch of the NMOS row
-    if device.gate == "vss":
-        if any(other.row == "N" and other.x - 0.5 < gate_x < other.x + other.pitch() + 0.5
-               for other in placed):
-            raise SystemExit(f"{device.name} gate has no way down to vss")
-        gate_pad(gate_x, pad_y, via=False)
-        cell.strip(gate_x, RAIL - 0.2, pad_y)
-    else:
-        gate_pad(gate_x, pad_y)
-        terminal(device.gate, gate_x, pad_y, device.row)
 
 # --------------------------------------------------------------------------
-# Rails, taps, wells and the thick oxide
+# Column devices: an NMOS under a PMOS, gates joined by one poly strip
 # --------------------------------------------------------------------------
+def column(x, nmos, pmos, through=True):
+    """nmos and pmos are (name, w, l, left net, right net) or None."""
+    n_top = p_bottom = None
+    if nmos:
+        name, w, l, _, _ = nmos
+        mos(name, HV_N, w, l, x, N_Y)
+        n_top = N_Y + w
+    if pmos:
+        name, w, l, _, _ = pmos
+        mos(name, HV_P, w, l, x, P_Y)
+        p_bottom = P_Y
+    if through and nmos and pmos:
+        poly(x + 0.34, n_top, x + 0.84, p_bottom)
+
+    # rails: vss strips down to the strap, vdd strips up to the rail
+    if nmos:
+        _, w, l, net_left, net_right = nmos
+        for net, sx in ((net_left, left(x)), (net_right, right(x, l))):
+            if net == "vss":
+                strip(sx, STRAP[0], N_Y)
+    if pmos:
+        _, w, l, net_left, net_right = pmos
+        for net, sx in ((net_left, left(x)), (net_right, right(x, l))):
+            if net == "vdd":
+                strip(sx, P_Y + w, HEIGHT - RAIL + 0.2)
+
+
+def n_bridge(x1, x2):
+    """Joins two NMOS strips below the row."""
+    m1(x1 - 0.08, N_BRIDGE[0], x2 + 0.08, N_BRIDGE[1])
+    strip(x1, N_BRIDGE[0], N_Y)
+    strip(x2, N_BRIDGE[0], N_Y)
+
+
+def p_bridge_above(x1, x2, top):
+    m1(x1 - 0.08, top - 0.05, x2 + 0.08, top + 0.2)
+
+
+def p_bridge_below(x1, x2, xs):
+    m1(x1 - 0.08, P_BRIDGE[0], x2 + 0.08, P_BRIDGE[1])
+    for sx in xs:
+        strip(sx, P_BRIDGE[0], P_Y)
+
+
+def top_contact(x, top):
+    """Contact on a PMOS gate above its active, toward the band."""
+    poly(x + 0.34, top, x + 0.84, top + 0.56)
+    y = top + 0.4
+    contact(x + 0.59, y)
+    return x + 0.59, y
+
+
+# --------------------------------------------------------------------------
+# Shifter: Mna/Mnb pull-downs, Mpa/Mpb loads on end, buffer Mgn/Mgp
+# --------------------------------------------------------------------------
+def shifter_core(x, na, nb, pa, pb, sb, s, buffer_from):
+    """The cross-coupled pair; sb is the node under pa, s the one under pb.
+
+    na and nb are (name, w, l, offset, left net) with the right strip on
+    sb and s. buffer_from picks the node that gates the buffer."""
+    name, w, l, offset, _ = na
+    mos(name, HV_N, w, l, x + offset, N_Y)
+    name, w, l, offset, _ = nb
+    mos(name, HV_N, w, l, x + offset, N_Y)
+    n_top = N_Y + max(na[1], nb[1])
+    if nb[4] == "vss":
+        strip(left(x + nb[3]), STRAP[0], N_Y)
+
+    for (name, w, l), px in ((pa, x + 1.3), (pb, x + 2.55)):
+        mos(name, HV_P, w, l, px, P_Y, rotation=1)
+        m1(px, P_Y + l + 0.45, px + 0.3, HEIGHT - RAIL + 0.2)
+        poly(px + 0.3, P_Y + 0.34, px + 0.83, P_Y + 0.80)
+    contact(x + 1.9, P_Y + 0.62, with_via=False)
+    contact(x + 3.15, P_Y + 0.62)
+
+    # sb straight up to the load's drain
+    m1(x + 1.37, N_Y + na[1], x + 1.53, P_Y + 0.1)
+
+    # s: up from the pull-down, under both loads
+    m1(x + 2.86, N_Y + nb[1], x + 3.02, P_BRIDGE[1])
+    m1(x + 1.8, P_BRIDGE[0] - 0.25, x + 3.02, P_BRIDGE[1] - 0.25)
+    m1(x + 2.55, P_BRIDGE[0] - 0.25, x + 3.02, P_Y + 0.1)
+    m1(x + 1.8, P_BRIDGE[0] - 0.25, x + 2.05, P_Y + 0.5)
+
+    # sb over s on Metal2 to the far load's gate
+    m1(x + 1.37, 9.6, x + 2.35, 9.9)
+    via1(x + 2.2, 9.75)
+    cross_end = x + 4.19 if buffer_from == sb else x + 3.15
+    track(9.75, x + 2.2, cross_end)
+    lane(x + 3.15, 9.75, P_Y + 0.62)
+
+    # buffer in the next column; its gate is reached at y 9.75
+    if buffer_from == sb:
+        via1(x + 4.19, 9.75)
+    else:
+        m1(x + 2.86, 9.6, x + 4.34, 9.9)
+    contact(x + 4.19, 9.75, with_via=False)
+    return n_top
+
+
+def buffer(x, nmos, pmos, out):
+    """Inverter in one column, output joined N to P on the right strip."""
+    column(x, nmos, pmos)
+    n_top = N_Y + nmos[1]
+    m1(x + 1.05, n_top, x + 1.21, P_Y - 0.2)
+    m1(x + 0.95, P_Y - 0.3, x + 1.21, P_Y + 0.1)
+
+
+# --------------------------------------------------------------------------
+# Latch: transmission gate, inverter and clocked keeper in four columns
+# --------------------------------------------------------------------------
+def latch(x, k, d, m, mb, hp, hn):
+    """Columns 2 to 5 of a slice; returns the x of the m and mb contacts."""
+    c2, c3, c4, c5 = (x + PITCH * i for i in range(4))
+    column(c2, (f"Mtn{k}", 0.5, 0.6, d, m), (f"Mhq{k}", 0.3, 0.5, m, hp))
+    column(c3, (f"Mhn{k}", 0.3, 0.6, "vss", hn), (f"Mhp{k}", 0.3, 0.5, hp, "vdd"))
+    column(c4, (f"Mhm{k}", 0.3, 0.6, hn, m), (f"Mtp{k}", 0.5, 0.5, d, m))
+    column(c5, (f"Mkn{k}", 0.5, 0.6, mb, "vss"), (f"Mkp{k}", 0.5, 0.5, mb, "vdd"))
+
+    # bridges of hp and hn
+    n_bridge(right(c3, 0.6), left(c4))
+    p_bridge_above(right(c2, 0.5), left(c3), P_Y + 0.3)
+
+    # d: column 2 NMOS up, column 4 PMOS down, joined on its track
+    strip(left(c2), N_Y + 0.5, TRACK["d"] + 0.145)
+    via1(left(c2), TRACK["d"])
+    strip(left(c4), TRACK["d"] - 0.145, P_Y)
+    via1(left(c4), TRACK["d"])
+    track(TRACK["d"], left(c2), left(c4))
+
+    # m: four drains and the inverter's gate
+    strip(right(c2, 0.6), N_Y + 0.5, TRACK["m"] + 0.145)
+    via1(right(c2, 0.6), TRACK["m"])
+    strip(left(c2), TRACK["m"] - 0.145, P_Y)
+    via1(left(c2), TRACK["m"])
+    strip(right(c4, 0.6), N_Y + 0.3, TRACK["m"])
+    m1(right(c4, 0.5) - 0.08, TRACK["m"], right(c4, 0.6) + 0.08, P_Y + 0.1)
+    via1(right(c4, 0.6), TRACK["m"])
+    contact(c5 + 0.59, TRACK["m"])
+
+    # mb: inverter output N to P, and the keeper's gate
+    strip(left(c5), N_Y + 0.5, P_Y)
+    via1(left(c5), TRACK["mb"])
+    contact(c3 + 0.59, TRACK["mb"])
+
+    # clocks from the band
+    band_drop("w", *top_contact(c2, P_Y + 0.3))
+    band_drop("wb", *top_contact(c4, P_Y + 0.5))
+    return left(c2), c5 + 0.59, c3 + 0.59, left(c5)
+
+
+# --------------------------------------------------------------------------
+# Bit slice
+# --------------------------------------------------------------------------
+def bit_slice(x, k):
+    trim, tkb, sb, s, d = f"trim{k}", f"tkb{k}", f"sb{k}", f"s{k}", f"d{k}"
+    m, mb, tb = f"m{k}", f"mb{k}", f"tb{k}"
+
+    # thin-oxide inverter under its trim lane, one gate pad for both
+    gate = x + 0.96
+    lv = x + 0.81
+    mos(f"Mln{k}", LV_N, 0.3, 0.13, lv, LV_N_Y)
+    mos(f"Mlp{k}", LV_P, 1.0, 0.5, lv, LV_P_Y)
+    strip(lv + 0.15, RAIL - 0.2, LV_N_Y)
+    strip(lv + 0.15, LV_P_Y + 1.0, VDD12_BAR[0] + 0.1)
+    poly(lv, 3.15, lv + 0.47, 3.45)
+    poly(lv + 0.34, 2.9, lv + 0.47, 3.7)
+    contact(gate, LV_GATE_Y)
+    m1(lv + 0.58, LV_N_Y + 0.3, lv + 0.74, 3.6)
+    m1(lv + 0.58, 3.3, x + 2.6, 3.6)
+    m1(lv + 0.95, 3.5, lv + 1.11, LV_P_Y)
+    via1(x + 2.45, 3.45)
+    cell.device("ntap1", {"w": "1u", "l": "1u"}, x + 2.9, 3.95)
+
+    # trim lane from the port to both gates, vss on either side
+    m2(gate - 0.1, LV_GATE_Y - 0.145, gate + 0.1, HEIGHT)
+    cell.pin("Metal2", trim, gate - 0.1, HEIGHT - 1.0, gate + 0.1, HEIGHT)
+    m2(x + 1.28, 1.0, x + 1.48, SHIELD_TOP)
+    poly(x + 0.66, N_Y + 2.0, x + 1.26, N_Y + 2.55)
+    contact(gate, N_Y + 2.4)
+
+    # tkb up to the second pull-down, whose gate pad faces down
+    lane(x + 2.45, 3.45, 6.2)
+    poly(x + 2.15, 6.04, x + 2.75, N_Y)
+    contact(x + 2.45, 6.2)
+
+    shifter_core(x, (f"Mna{k}", 2.0, 0.6, 0.32, "vss"), (f"Mnb{k}", 2.0, 0.6, 1.81, "vss"),
+                 (f"Mpa{k}", 0.3, 2.0), (f"Mpb{k}", 0.3, 2.0), sb, s, sb)
+    buffer(x + 3.6, (f"Mgn{k}", 0.3, 0.6, "vss", d), (f"Mgp{k}", 0.3, 0.5, "vdd", d), d)
+
+    # vss lane parts the shifter from the latch; d passes under it on Metal1
+    m2(x + 5.08, 1.0, x + 5.28, SHIELD_TOP)
+    latch_x = x + LATCH_X
+    n_bridge(right(x + 3.6, 0.6), left(latch_x))
+    _, m_contact, _, _ = latch(latch_x, k, d, m, mb, f"hp{k}", f"hn{k}")
+
+    # output gate in columns 6 and 7, tb up its own lane
+    c6, c7 = latch_x + 4 * PITCH, latch_x + 5 * PITCH
+    stub_x = c6 - 0.16
+    if k < 5:
+        column(c6, (f"Mon{k}", 2.0, 0.6, tb, f"on{k}"), (f"Mop{k}", 2.0, 0.5, tb, "vdd"))
+        column(c7, (f"Mom{k}", 2.0, 0.6, f"on{k}", "vss"), (f"Moq{k}", 2.0, 0.5, tb, "vdd"))
+        n_bridge(right(c6, 0.6), left(c7))
+        strip(left(c6), N_Y + 2.0, P_BRIDGE[1])
+        p_bridge_below(stub_x, left(c7), [left(c6), left(c7)])
+        contact(c6 + 0.59, TRACK["m"])
+        track(TRACK["m"], left(latch_x), c6 + 0.59)
+        track(TRACK["mb"], latch_x + PITCH + 0.59, left(latch_x + 3 * PITCH))
+        band_drop("mg", *top_contact(c7, P_Y + 2.0))
+        end = c7 + 1.28
+    else:
+        # NOR: PMOS in series through op5 as two-finger devices
+        q = c6
+        p = c6 + 2.36
+        mos("Mon5", HV_N, 1.0, 0.6, q, N_Y)
+        mos("Mom5", HV_N, 1.0, 0.6, p, N_Y)
+        mos("Moq5", HV_P, 4.0, 0.5, q, P_Y, ng=2)
+        mos("Mop5", HV_P, 4.0, 0.5, p, P_Y, ng=2)
+        poly(q + 0.34, N_Y + 1.0, q + 0.84, P_Y)
+        poly(p + 0.34, N_Y + 1.0, p + 0.84, P_Y)
+        strip(q + 1.13, STRAP[0], N_Y)
+        strip(p + 1.13, STRAP[0], N_Y)
+        for sx in (p + 0.15, p + 1.91):
+            strip(sx, P_Y + 2.0, HEIGHT - RAIL + 0.2)
+
+        # tb5 from both NMOS drains and the outer PMOS strips
+        strip(q + 0.15, N_Y + 1.0, P_BRIDGE[1])
+        strip(p + 0.15, N_Y + 1.0, P_BRIDGE[1])
+        p_bridge_below(stub_x, p + 0.15, [q + 0.15, q + 1.91])
+
+        # mb5 on the first pair's gates, joined below the PMOS
+        poly(q + 1.22, 10.2, q + 1.72, P_Y)
+        poly(q + 0.34, 10.2, q + 1.72, 10.6)
+        contact(q + 1.03, TRACK["mb"])
+        track(TRACK["mb"], latch_x + PITCH + 0.59, q + 1.03)
+        track(TRACK["m"], left(latch_x), m_contact)
+
+        # mgb on the second pair's gates, joined above the PMOS
+        poly(p + 0.34, P_Y + 2.18, p + 1.72, P_Y + 2.6)
+        contact(p + 1.03, P_Y + 2.4)
+        band_drop("mgb", p + 1.03, P_Y + 2.4)
+
+        # op5 between the middle strips
+        via1(q + 1.03, 12.2)
+        via1(p + 1.03, 12.2)
+        track(12.2, q + 1.03, p + 1.03)
+        end = p + 2.06
+    via1(stub_x, sum(P_BRIDGE) / 2, along="x")
+    cell.stub(tb, stub_x, sum(P_BRIDGE) / 2 - 0.145, HEIGHT)
+    return end
+
+
+# --------------------------------------------------------------------------
+# Detector slice: window, vdd12 replica and the good latch
+# --------------------------------------------------------------------------
+def detector_slice(x):
+    # window: w = NOR(en_b, started), wb
+    a, b, c = x, x + PITCH, x + 2 * PITCH
+    column(a, ("Mwn2", 0.5, 0.6, "vss", "w"), ("Mwp1", 0.5, 0.5, "vdd", "wm"))
+    column(b, ("Mwn1", 0.5, 0.6, "w", "vss"), ("Mwp2", 0.5, 0.5, "wm", "w"))
+    column(c, ("Mcn", 0.5, 0.6, "vss", "wb"), ("Mcp", 0.5, 0.5, "vdd", "wb"))
+    n_bridge(right(a, 0.6), left(b))
+    p_bridge_above(right(a, 0.5), left(b), P_Y + 0.5)
+    started = top_contact(a, P_Y + 0.5)
+    en_b = top_contact(b, P_Y + 0.5)
+    cell.stub("started", started[0], started[1] - 0.145, HEIGHT)
+    cell.stub("en_b", en_b[0], en_b[1] - 0.145, HEIGHT)
+
+    # w: NMOS bridge up, across to the inverter's gate and the PMOS drain
+    y_w = 9.4
+    strip(left(b), N_Y + 0.5, y_w + 0.15)
+    m1(left(b) - 0.08, y_w - 0.15, c + 0.74, y_w + 0.15)
+    strip(right(b, 0.5), y_w, P_Y)
+    contact(c + 0.59, y_w, with_via=False)
+    via1(c - 0.15, y_w, along="x")
+    band_drop("w", c - 0.15, y_w)
+
+    # wb: straight up, then to the band
+    m1(right(c, 0.6) - 0.08, N_Y + 0.5, right(c, 0.6) + 0.08, P_Y - 0.2)
+    m1(right(c, 0.5) - 0.08, P_Y - 0.3, right(c, 0.6) + 0.08, P_Y + 0.1)
+    via1(right(c, 0.6), y_w)
+    band_drop("wb", right(c, 0.6), y_w)
+
+    # replica pair on the shifter's drawing
+    core = x + 6.1
+    mos("Mre", HV_N, 2.0, 0.6, core - 1.6, N_Y)
+    strip(left(core - 1.6), STRAP[0], N_Y)
+    n_bridge(right(core - 1.6, 0.6), left(core - 0.08))
+    shifter_core(core, ("Mrn", 2.0, 1.0, -0.08, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
+                 ("Mra", 0.3, 2.0), ("Mrb", 0.3, 2.0), "rx", "ry", "ry")
+
+    # en_i from its port to the enable device
+    poly(core - 1.26, N_Y + 2.0, core - 0.66, N_Y + 2.55)
+    contact(core - 0.96, N_Y + 2.4)
+    cell.stub("en_i", core - 0.96, N_Y + 2.4 - 0.145, HEIGHT)
+
+    # vdd12 on the replica's gate, down to the bar
+    poly(core + 0.26, 6.04, core + 1.26, N_Y)
+    contact(core + 0.76, 6.2, with_via=False)
+    m1(core + 0.68, VDD12_BAR[1] - 0.05, core + 0.84, 6.1)
+
+    # en_b to the preset device by poly under the strap
+    gate_b = b + 0.34
+    poly(gate_b, 5.6, gate_b + 0.5, N_Y)
+    poly(gate_b, 5.6, core + 2.75, 5.8)
+    poly(core + 2.15, 5.6, core + 2.75, N_Y)
+
+    # buffers: rgb from ry, good from rgb
+    e, f = core + 3.6, core + 5.1
+    buffer(e, ("Min1", 0.3, 0.6, "vss", "rgb"), ("Mip1", 0.3, 0.5, "vdd", "rgb"), "rgb")
+    column(f, ("Min2", 0.5, 0.6, "vss", "good"), ("Mip2", 0.5, 0.5, "vdd", "good"))
+    m1(right(e, 0.6) - 0.08, 10.04, f + 0.74, 10.36)
+    contact(f + 0.59, 10.2, with_via=False)
+    m1(right(f, 0.6) - 0.08, N_Y + 0.5, right(f, 0.6) + 0.08, P_Y - 0.2)
+    m1(right(f, 0.5) - 0.08, P_Y - 0.3, right(f, 0.6) + 0.08, P_Y + 0.1)
+
+    # good latch, the bit latch with good in, mg and mgb out to the band
+    latch_x = core + 7.0
+    n_bridge(right(f, 0.6), left(latch_x))
+    _, m_contact, mb_contact, mb_strip = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
+    mg_x, mgb_x = latch_x + 6.5, latch_x + 6.0
+    track(TRACK["m"], left(latch_x), mg_x)
+    band_drop("mg", mg_x, TRACK["m"])
+    track(TRACK["mb"], mb_contact, mgb_x)
+    band_drop("mgb", mgb_x, TRACK["mb"])
+    return mg_x + 0.5
+
+
+# --------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------
+vdd12_x = 0.45
+x = 1.0
+slice_x = []
+for k in range(6):
+    slice_x.append(x)
+    end = bit_slice(x, k)
+    x = r(end + 0.3)
+lv_end = x
+slice_x.append(x)
+WIDTH = r(detector_slice(x + COLUMN + 0.6) + 0.3)
+
+# vss columns on Metal1 and Metal2, parted on Metal1 by the vdd12 bar
+for cx in slice_x:
+    m1(cx, RAIL - 0.2, cx + COLUMN, VDD12_BAR[0] - 0.2)
+    m1(cx, VDD12_BAR[1] + 0.2, cx + COLUMN, SHIELD_TOP)
+    m2(cx, 0, cx + COLUMN, SHIELD_TOP)
+    for y in (3.5, 6.5, 8.0, 10.0, 12.0, 14.0):
+        cell.box("Via1", cx + 0.155, y - 0.095, cx + 0.345, y + 0.095)
+    via2(cx + COLUMN / 2, BAND["vss"])
+
+# strap under the NMOS row, cut where vdd12 rises to the replica gate
+core = slice_x[-1] + COLUMN + 0.6 + 6.1
+m1(slice_x[0], STRAP[0], core + 0.48, STRAP[1])
+m1(core + 1.04, STRAP[0], WIDTH - 0.3, STRAP[1])
+m1(core + 1.6, RAIL - 0.2, core + 2.1, STRAP[1])
+
+# vdd12: port at the left edge, bar along the thin-oxide band
+cell.stub("vdd12", vdd12_x, VDD12_BAR[0], HEIGHT)
+m1(0.1, VDD12_BAR[0], core + 1.0, VDD12_BAR[1])
+via1(vdd12_x, sum(VDD12_BAR) / 2, along="x")
+cell.box("NWell", 0.0, LV_WELL[0], lv_end, LV_WELL[1])
+
+# band: vss shield below the four global nets
+cell.box("Metal3", 0.2, BAND["vss"] - 0.1, WIDTH - 0.2, BAND["vss"] + 0.1)
+for net, xs in band_x.items():
+    track(BAND[net], min(xs), max(xs), layer="Metal3")
+
+# rails, taps, wells, implants and the thick oxide
 cell.rails(WIDTH, HEIGHT, [x + 4.0 for x in range(0, int(WIDTH) - 6, 10)], rows=3, columns=8)
-
-for x in range(0, int(WIDTH) - 10, 12):
-    cell.device("ptap1", {"w": "10u", "l": "1u"}, x + 1.0, 0.5)
-cell.device("ntap1", {"w": f"{um(WIDTH - HV_X - 1.0)}u", "l": "1u"}, HV_X, HEIGHT - 1.9)
-
-lv_pmos = [device for device in placed if device.pcell == LV_P]
-lv_left = min(device.x for device in lv_pmos)
-lv_right = max(device.x for device in lv_pmos) + 1.18
-cell.box("Metal1", X0, VDD12_BAR[0], lv_right, VDD12_BAR[1])
-cell.device("ntap1", {"w": "1u", "l": "1u"}, lv_right - 1.0, VDD12_BAR[0])
-cell.box("NWell", X0 - 0.05, P_Y - 0.31, lv_right + 0.31, VDD12_BAR[1] + 0.24)
-
-cell.box("NWell", HV_X - 0.62, P_Y - 0.62, WIDTH, HEIGHT - 0.26)
-cell.box("pSD", lv_left - 0.18, P_Y - 0.3, lv_right + 0.18, P_Y + 0.6)
-cell.box("pSD", HV_X - 0.4, P_Y - 0.4, WIDTH - 0.62, P_Y + 2.86)
-cell.box("ThickGateOx", HV_X - 0.9, N_Y - 0.55, WIDTH, HEIGHT - 0.1)
-
-# --------------------------------------------------------------------------
-# Router
-# --------------------------------------------------------------------------
-# One Metal3 track per net. NMOS vias reach it on Metal2 lanes and PMOS vias
-# on Metal4 lanes, so the two rows never block each other; tracks run between
-# the rows and above the PMOS pads.
-LOW_BAND  = [um(TRACK_LO + 0.42 * index) for index in range(int((P_Y - 0.95 - TRACK_LO) / 0.42) + 1)]
-HIGH_BAND = [um(P_Y + 1.1 + 0.42 * index) for index in range(int((HEIGHT - 0.3 - P_Y - 1.1) / 0.42) + 1)]
-
-metal2 = []           # (net, x, y1, y2, half width), fixed pads first
-metal4 = []
-occupied = {}         # track y -> list of (x1, x2)
-
-for net, points in terminals.items():
-    for x, y, row in points:
-        if row == "P":
-            metal2.append((net, x, um(y - VIA), um(y + 0.6), LANE))
-
-
-def clash(candidate, others):
-    net, x, y1, y2, half = candidate
-    for other, ox, oy1, oy2, ohalf in others:
-        near = abs(x - ox) < half + ohalf + SPACE - 1e-6 and y1 < oy2 + SPACE and oy1 < y2 + SPACE
-        # shapes of one net either overlap or keep the spacing
-        if near and (other != net or abs(x - ox) > half + ohalf):
-            return True
-    return False
-
-
-def lane(net, x, y_via, y_track):
-    y1, y2 = min(y_via, y_track) - VIA, max(y_via, y_track) + VIA
-    if y2 - y1 < 0.75:
-        y2 = y1 + 0.75
-    return (net, um(x), um(y1), um(y2), LANE)
-
-
-def extent(xs):
-    x1, x2 = min(xs) - VIA, max(xs) + VIA
-    return x1, max(x2, x1 + 0.75)
-
-
-def attempt(net, y, stub_x):
-    points = terminals[net]
-    xs = [p[0] for p in points] + ([stub_x] if stub_x is not None else [])
-    x1, x2 = extent(xs)
-    for ox1, ox2 in occupied.get(y, []):
-        if x1 < ox2 + SPACE and ox1 < x2 + SPACE:
-            return None
-    on2 = [lane(net, x, py, y) for x, py, row in points if row == "N"]
-    on4 = [lane(net, x, py, y) for x, py, row in points if row == "P"]
-    if stub_x is not None:
-        on2.append((net, stub_x, um(y - VIA), HEIGHT, STUB))
-    if any(clash(item, metal2 + on2[:index]) for index, item in enumerate(on2)):
-        return None
-    if any(clash(item, metal4) for item in on4):
-        return None
-    return on2, on4, (x1, x2)
-
-
-def route(net):
-    points = terminals[net]
-    middle = sum(p[1] for p in points) / len(points)
-    order = sorted(LOW_BAND + HIGH_BAND, key=lambda y: abs(y - middle))
-    stub_options = [None]
-    if net in STUBS:
-        stub_options = [um(STUBS[net] + step * 0.05) for step in sorted(range(-60, 61), key=abs)]
-    for stub_x in stub_options:
-        for y in order:
-            result = attempt(net, y, stub_x)
-            if result:
-                on2, on4, span = result
-                metal2.extend(on2)
-                metal4.extend(on4)
-                occupied.setdefault(y, []).append(span)
-                return y, stub_x
-    raise SystemExit(f"no track for {net}")
-
-
-def left_end(net):
-    xs = [p[0] for p in terminals[net]] + ([STUBS[net]] if net in STUBS else [])
-    return min(xs)
-
-
-# left-edge order: the fewest tracks for the crossing nets
-routes = {}
-for net in sorted(terminals, key=left_end):
-    routes[net] = route(net)
-
-# --------------------------------------------------------------------------
-# Drawing the routes
-# --------------------------------------------------------------------------
-def via(layer, x, y):
-    cell.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-for net, points in terminals.items():
-    for x, y, row in points:
-        if row == "P":
-            # Metal2 and Metal3 pads run up to meet the minimum area
-            cell.box("Metal2", x - LANE, y - VIA, x + LANE, y + 0.6)
-            cell.box("Metal3", x - LANE, y - VIA, x + LANE, y + 0.6)
-            via("Via2", x, y)
-            via("Via3", x, y)
-
-for net, x, y1, y2, half in metal2:
-    if half == LANE:
-        cell.box("Metal2", x - half, y1, x + half, y2)
-for net, x, y1, y2, half in metal4:
-    cell.box("Metal4", x - half, y1, x + half, y2)
-
-for net, (y, stub_x) in routes.items():
-    points = terminals[net]
-    xs = [p[0] for p in points] + ([stub_x] if stub_x is not None else [])
-    x1, x2 = extent(xs)
-    cell.box("Metal3", x1, y - 0.1, x2, y + 0.1)
-    for x, _, row in points:
-        via("Via2" if row == "N" else "Via3", x, y)
-    if stub_x is not None:
-        # a lane beside the stub already joins it to the track
-        if all(abs(x - stub_x) >= 0.41 for x, _, row in points if row == "N"):
-            via("Via2", stub_x, y)
-        cell.stub(net, stub_x, y - VIA, HEIGHT)
-        if net == "vdd12":
-            via("Via1", stub_x, sum(VDD12_BAR) / 2)
+for tap in range(0, int(WIDTH) - 10, 12):
+    cell.device("ptap1", {"w": "10u", "l": "1u"}, tap + 1.0, 0.5)
+cell.device("ntap1", {"w": f"{r(WIDTH - 2.0)}u", "l": "1u"}, 1.0, HEIGHT - 1.9)
+cell.box("NWell", 0.0, P_Y - 0.62, WIDTH, HEIGHT - 0.26)
+cell.box("pSD", 0.6, P_Y - 0.4, WIDTH - 0.6, P_Y + 2.86)
+cell.box("ThickGateOx", 0.0, THICK_Y, WIDTH, HEIGHT - 0.1)
 
 cell.write(kit.output_path("build/gds/licta_shift.gds"))
