@@ -118,31 +118,20 @@ def right(x, l):
 # --------------------------------------------------------------------------
 # Column devices: an NMOS under a PMOS, gates joined by one poly strip
 # --------------------------------------------------------------------------
-def column(x, nmos, pmos, through=True):
-    """nmos and pmos are (name, w, l, left net, right net) or None."""
-    n_top = p_bottom = None
-    if nmos:
-        name, w, l, _, _ = nmos
-        mos(name, HV_N, w, l, x, N_Y)
-        n_top = N_Y + w
-    if pmos:
-        name, w, l, _, _ = pmos
-        mos(name, HV_P, w, l, x, P_Y)
-        p_bottom = P_Y
-    if through and nmos and pmos:
-        poly(x + 0.34, n_top, x + 0.84, p_bottom)
+def column(x, nmos, pmos):
+    """nmos and pmos are (name, w, l, left net, right net)."""
+    name, w, l, net_left, net_right = nmos
+    mos(name, HV_N, w, l, x, N_Y)
+    poly(x + 0.34, N_Y + w, x + 0.84, P_Y)
+    for net, sx in ((net_left, left(x)), (net_right, right(x, l))):
+        if net == "vss":
+            strip(sx, STRAP[0], N_Y)
 
-    # rails: vss strips down to the strap, vdd strips up to the rail
-    if nmos:
-        _, w, l, net_left, net_right = nmos
-        for net, sx in ((net_left, left(x)), (net_right, right(x, l))):
-            if net == "vss":
-                strip(sx, STRAP[0], N_Y)
-    if pmos:
-        _, w, l, net_left, net_right = pmos
-        for net, sx in ((net_left, left(x)), (net_right, right(x, l))):
-            if net == "vdd":
-                strip(sx, P_Y + w, HEIGHT - RAIL + 0.2)
+    name, w, l, net_left, net_right = pmos
+    mos(name, HV_P, w, l, x, P_Y)
+    for net, sx in ((net_left, left(x)), (net_right, right(x, l))):
+        if net == "vdd":
+            strip(sx, P_Y + w, HEIGHT - RAIL + 0.2)
 
 
 def n_bridge(x1, x2):
@@ -182,7 +171,6 @@ def shifter_core(x, na, nb, pa, pb, sb, s, buffer_from):
     mos(name, HV_N, w, l, x + offset, N_Y)
     name, w, l, offset, _ = nb
     mos(name, HV_N, w, l, x + offset, N_Y)
-    n_top = N_Y + max(na[1], nb[1])
     if nb[4] == "vss":
         strip(left(x + nb[3]), STRAP[0], N_Y)
 
@@ -215,10 +203,9 @@ def shifter_core(x, na, nb, pa, pb, sb, s, buffer_from):
     else:
         m1(x + 2.86, 9.6, x + 4.34, 9.9)
     contact(x + 4.19, 9.75, with_via=False)
-    return n_top
 
 
-def buffer(x, nmos, pmos, out):
+def buffer(x, nmos, pmos):
     """Inverter in one column, output joined N to P on the right strip."""
     column(x, nmos, pmos)
     n_top = N_Y + nmos[1]
@@ -266,14 +253,14 @@ def latch(x, k, d, m, mb, hp, hn):
     # clocks from the band
     band_drop("w", *top_contact(c2, P_Y + 0.3))
     band_drop("wb", *top_contact(c4, P_Y + 0.5))
-    return left(c2), c5 + 0.59, c3 + 0.59, left(c5)
+    return c5 + 0.59, c3 + 0.59
 
 
 # --------------------------------------------------------------------------
 # Bit slice
 # --------------------------------------------------------------------------
 def bit_slice(x, k):
-    trim, tkb, sb, s, d = f"trim{k}", f"tkb{k}", f"sb{k}", f"s{k}", f"d{k}"
+    trim, sb, s, d = f"trim{k}", f"sb{k}", f"s{k}", f"d{k}"
     m, mb, tb = f"m{k}", f"mb{k}", f"tb{k}"
 
     # thin-oxide inverter under its trim lane, one gate pad for both
@@ -306,13 +293,13 @@ def bit_slice(x, k):
 
     shifter_core(x, (f"Mna{k}", 2.0, 0.6, 0.32, "vss"), (f"Mnb{k}", 2.0, 0.6, 1.81, "vss"),
                  (f"Mpa{k}", 0.3, 2.0), (f"Mpb{k}", 0.3, 2.0), sb, s, sb)
-    buffer(x + 3.6, (f"Mgn{k}", 0.3, 0.6, "vss", d), (f"Mgp{k}", 0.3, 0.5, "vdd", d), d)
+    buffer(x + 3.6, (f"Mgn{k}", 0.3, 0.6, "vss", d), (f"Mgp{k}", 0.3, 0.5, "vdd", d))
 
     # vss lane parts the shifter from the latch; d passes under it on Metal1
     m2(x + 5.08, 1.0, x + 5.28, SHIELD_TOP)
     latch_x = x + LATCH_X
     n_bridge(right(x + 3.6, 0.6), left(latch_x))
-    _, m_contact, _, _ = latch(latch_x, k, d, m, mb, f"hp{k}", f"hn{k}")
+    m_contact, _ = latch(latch_x, k, d, m, mb, f"hp{k}", f"hn{k}")
 
     # output gate in columns 6 and 7, tb up its own lane
     c6, c7 = latch_x + 4 * PITCH, latch_x + 5 * PITCH
@@ -427,7 +414,7 @@ def detector_slice(x):
 
     # buffers: rgb from ry, good from rgb
     e, f = core + 3.6, core + 5.1
-    buffer(e, ("Min1", 0.3, 0.6, "vss", "rgb"), ("Mip1", 0.3, 0.5, "vdd", "rgb"), "rgb")
+    buffer(e, ("Min1", 0.3, 0.6, "vss", "rgb"), ("Mip1", 0.3, 0.5, "vdd", "rgb"))
     column(f, ("Min2", 0.5, 0.6, "vss", "good"), ("Mip2", 0.5, 0.5, "vdd", "good"))
     m1(right(e, 0.6) - 0.08, 10.04, f + 0.74, 10.36)
     contact(f + 0.59, 10.2, with_via=False)
@@ -437,13 +424,13 @@ def detector_slice(x):
     # good latch, the bit latch with good in, mg and mgb out to the band
     latch_x = core + 7.0
     n_bridge(right(f, 0.6), left(latch_x))
-    _, m_contact, mb_contact, mb_strip = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
+    _, mb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
     mg_x, mgb_x = latch_x + 6.5, latch_x + 6.0
     track(TRACK["m"], left(latch_x), mg_x)
     band_drop("mg", mg_x, TRACK["m"])
     track(TRACK["mb"], mb_contact, mgb_x)
     band_drop("mgb", mgb_x, TRACK["mb"])
-    return mg_x + 0.5
+    return core, mg_x + 0.5
 
 
 # --------------------------------------------------------------------------
@@ -458,7 +445,8 @@ for k in range(6):
     x = r(end + 0.3)
 lv_end = x
 slice_x.append(x)
-WIDTH = r(detector_slice(x + COLUMN + 0.6) + 0.3)
+core, end = detector_slice(x + COLUMN + 0.6)
+WIDTH = r(end + 0.3)
 
 # vss columns on Metal1 and Metal2, parted on Metal1 by the vdd12 bar
 for cx in slice_x:
@@ -470,7 +458,6 @@ for cx in slice_x:
     via2(cx + COLUMN / 2, BAND["vss"])
 
 # strap under the NMOS row, cut where vdd12 rises to the replica gate
-core = slice_x[-1] + COLUMN + 0.6 + 6.1
 m1(slice_x[0], STRAP[0], core + 0.48, STRAP[1])
 m1(core + 1.04, STRAP[0], WIDTH - 0.3, STRAP[1])
 m1(core + 1.6, RAIL - 0.2, core + 2.1, STRAP[1])
