@@ -13,7 +13,7 @@ XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xsch
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna clean
+.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna shift-coupling clean
 
 all: netlist layout pex lef model bias
 
@@ -72,6 +72,11 @@ antenna: build/gds/licta.gds tcl/antenna.tcl
 		-rd report=$(abspath build/antenna/licta.lyrdb) -rd log=$(abspath build/antenna/antenna.log) \
 		-rd threads=1 > build/antenna/run.log 2>&1 || { tail -n 5 build/antenna/run.log; exit 1; }
 	set -o pipefail; tclsh tcl/antenna.tcl build/antenna/licta.lyrdb | tee build/antenna/count.txt
+
+# wiring coupling onto licta_shift's sb, s and tkb nodes and between trim
+# pins, from the extracted top cell
+shift-coupling: build/pex/licta.spice tcl/shift_coupling.tcl
+	set -o pipefail; tclsh tcl/shift_coupling.tcl $< | tee build/pex/shift_coupling.txt
 
 # the Verilog-A model that signoff/licta.toml loads into every run
 model: build/model/licta.osdi

@@ -1,0 +1,56 @@
+# ==========================================================================
+# shift_coupling.test  Coupling onto shifter nodes on small netlists
+# ==========================================================================
+
+package require tcltest 2
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl shift_coupling.tcl]
+set cases [file join $root tests cases shift_coupling]
+
+proc rounded {rows} {
+    lmap row $rows {lassign $row a b value; list $a $b [format %.3f $value]}
+}
+
+foreach {name file} {forward three_bits.spice reversed three_bits_reversed.spice} {
+    set caps($name) [::licta::shift_coupling::read_caps [file join $cases $file]]
+}
+
+test shift_coupling-1.1 {weak-node rows largest first, a pair in both orders summed, supplies left out} -body {
+    rounded [::licta::shift_coupling::weak $caps(forward)]
+} -result {{xshift_tkb2 trim2 3.000} {xshift_tkb2 trim3 2.300} {xshift_sb1 xshift_w 0.050}}
+
+test shift_coupling-1.2 {the same rows from the file in reverse order} -body {
+    rounded [::licta::shift_coupling::weak $caps(reversed)]
+} -result {{xshift_tkb2 trim2 3.000} {xshift_tkb2 trim3 2.300} {xshift_sb1 xshift_w 0.050}}
+
+test shift_coupling-1.3 {the worst foreign aggressor passes over a larger one of the same bit} -body {
+    list [rounded [list [::licta::shift_coupling::worst_foreign [::licta::shift_coupling::weak $caps(forward)]]]] \
+         [rounded [list [::licta::shift_coupling::worst_foreign [::licta::shift_coupling::weak $caps(reversed)]]]]
+} -result {{{xshift_tkb2 trim3 2.300}} {{xshift_tkb2 trim3 2.300}}}
+
+test shift_coupling-1.4 {trim pairs of different bits, largest first in both orders} -body {
+    list [rounded [::licta::shift_coupling::trims $caps(forward)]] \
+         [rounded [::licta::shift_coupling::trims $caps(reversed)]]
+} -result {{{trim1 trim2 3.700} {trim2 trim3 1.200}} {{trim1 trim2 3.700} {trim2 trim3 1.200}}}
+
+test shift_coupling-1.5 {bits of slice nets, none for the shared ones} -body {
+    lmap net {xshift_sb3 xshift_tkb0 trim5 tb4 xshift_w xshift_mgb xshift_rgb} {
+        ::licta::shift_coupling::bit $net
+    }
+} -result {3 0 5 4 {} {} {}}
+
+test shift_coupling-1.6 {a missing netlist fails} -body {
+    ::licta::shift_coupling::read_caps [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {*is missing}
+
+test shift_coupling-1.7 {a capacitor line without its value fails} -body {
+    ::licta::shift_coupling::read_caps [file join $cases garbled.spice]
+} -returnCodes error -match glob -result {*line 3 is no capacitor*}
+
+test shift_coupling-1.8 {a netlist without capacitors fails} -body {
+    ::licta::shift_coupling::read_caps [file join $cases no_capacitor.spice]
+} -returnCodes error -match glob -result {*holds no capacitor}
+
+cleanupTests
