@@ -418,8 +418,11 @@ def detector_slice(x):
     column(f, ("Min2", 0.5, 0.6, "vss", "good"), ("Mip2", 0.5, 0.5, "vdd", "good"))
     m1(right(e, 0.6) - 0.08, 10.04, f + 0.74, 10.36)
     contact(f + 0.59, 10.2, with_via=False)
-    m1(right(f, 0.6) - 0.08, N_Y + 0.5, right(f, 0.6) + 0.08, P_Y - 0.2)
-    m1(right(f, 0.5) - 0.08, P_Y - 0.3, right(f, 0.6) + 0.08, P_Y + 0.1)
+
+    # good rises clear of the rgb gate, which kicks it on the disable edge
+    m1(right(f, 0.6) - 0.08, N_Y + 0.4, right(f, 0.6) + 0.28, N_Y + 0.7)
+    m1(right(f, 0.6) + 0.12, N_Y + 0.4, right(f, 0.6) + 0.28, P_Y - 0.2)
+    m1(right(f, 0.5) - 0.08, P_Y - 0.3, right(f, 0.6) + 0.28, P_Y + 0.1)
 
     # good latch, the bit latch with good in, mg and mgb out to the band
     latch_x = core + 7.0
