@@ -10,26 +10,26 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
 # R1 fixed unit lengths (um)
-RHIGH_LENGTH = 6.45
-RPPD_LENGTH  = 10.45
+RHIGH_LENGTH = 6.145
+RPPD_LENGTH  = 12.215
 
 # Trim columns of R1, left to right, pieces bottom up (kind, um)
 TRIM_WIDTH = 4
 TRIM_COLUMNS = [
-    [("rppd", 2.107), ("rhigh", 1.447),     # RT0P2, RT0H1
-     ("rppd", 4.485), ("rhigh", 3.008)],    # RT1P2, RT1H1
-    [("rhigh", 6.131), ("rppd", 9.239)],    # RT2H1, RT2P2
-    [("rppd", 18.75)],                      # RT3P2
-    [("rhigh", 12.376)],                    # RT3H1
-    [("rppd", 18.75)],                      # RT4P3
-    [("rppd", 18.75)],                      # RT4P2
-    [("rhigh", 24.87)],                     # RT4H1
-    [("rppd", 18.75)],                      # RT5P6
-    [("rppd", 18.75)],                      # RT5P5
-    [("rppd", 18.75)],                      # RT5P4
-    [("rppd", 18.75)],                      # RT5P3
-    [("rhigh", 24.87)],                     # RT5H2
-    [("rhigh", 24.87)],                     # RT5H1
+    [("rppd", 1.235), ("rhigh", 1.61),      # RT0P2, RT0H1
+     ("rppd", 2.735), ("rhigh", 3.335)],    # RT1P2, RT1H1
+    [("rhigh", 6.785), ("rppd", 5.745)],    # RT2H1, RT2P2
+    [("rppd", 11.755)],                     # RT3P2
+    [("rhigh", 13.685)],                    # RT3H1
+    [("rppd", 23.78)],                      # RT4P3
+    [("rhigh", 13.685)],                    # RT4H2
+    [("rhigh", 13.685)],                    # RT4H1
+    [("rppd", 23.78)],                      # RT5P6
+    [("rppd", 23.78)],                      # RT5P5
+    [("rhigh", 13.685)],                    # RT5H4
+    [("rhigh", 13.685)],                    # RT5H3
+    [("rhigh", 13.685)],                    # RT5H2
+    [("rhigh", 13.685)],                    # RT5H1
 ]
 
 # Columns with a node strap running down the gap on their left
@@ -54,7 +54,7 @@ T_PITCH     = 5.0                  # trim column pitch
 T_STRAP_GAP = 1.8                  # column gap with a strap running down it
 STACK_GAP   = 1.6                  # body to body in a stacked trim column
 R_BOTTOM    = 17.2                 # resistor body bottom
-FIXED_CLEAR = R_BOTTOM + 11.2      # clear of the fixed units' top heads
+FIXED_CLEAR = R_BOTTOM + 13.0      # clear of the fixed units' top heads
 HEIGHT      = R_BOTTOM + 31.6
 
 N_BOTTOM    = 2.8                  # NMOS active bottom
