@@ -3,7 +3,7 @@
 # ==========================================================================
 
 source [file join [file dirname [info script]] .. tcl command.tcl]
-source [file join [file dirname [info script]] .. tcl trim.tcl]
+source [file join [file dirname [info script]] .. tcl trim_deck.tcl]
 
 namespace eval ::licta::trim_bench {
     variable target  10e-6
@@ -38,10 +38,10 @@ proc ::licta::trim_bench::ladder_body {codes} {
             [format %.6g [expr {$start + 120e-9}]] 0 [format %.6g [expr {$start + 121e-9}]] 3.3
     }
     lappend body "Vstart started 0 pwl([join $points])"
-    lappend body {*}[pin_sources $codes $slot 0]
+    lappend body {*}[::licta::trim_deck::pin_sources $codes $slot 0]
 
     lappend body ".control" "option temp=27" "save i(vr1)" \
-        "tran 1n [format %.6g [expr {[llength $codes] * $slot}]] 0 5n"
+        "tran 1n [format %.6g [expr {[llength $codes] * $slot}]] 0 [::licta::trim_deck::largest 20n]"
     foreach index [::licta::trim::indices $codes] {
         set start [expr {$index * $slot}]
         lappend body [format "meas tran code%d avg i(vr1) from=%.6g to=%.6g" $index \
@@ -73,40 +73,13 @@ proc ::licta::trim_bench::string_body {codes} {
     return [join $body \n]
 }
 
-# trim pins through 1 kohm, each code set at the start of its slot
-proc ::licta::trim_bench::pin_sources {codes slot offset} {
-    set lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set points {0 0}
-        set level 0
-        foreach code $codes index [::licta::trim::indices $codes] {
-            set edge [expr {$offset + $index * $slot}]
-            set next [lindex [::licta::trim::bits $code] $bit]
-            if {$next != $level} {
-                lappend points [format %.6g $edge] "{[expr {$level ? "vdd12" : "0"}]}" \
-                    [format %.6g [expr {$edge + 1e-9}]] "{[expr {$next ? "vdd12" : "0"}]}"
-                set level $next
-            }
-        }
-        lappend lines "Vtrim$bit p$bit 0 pwl([join $points])" "Rtrim$bit p$bit t$bit 1k"
-    }
-    return $lines
-}
-
 # a few codes on the whole circuit, each captured at its own enable edge
 proc ::licta::trim_bench::cycles_body {codes} {
     variable period
-    set lines [list \
-        "Vdd     vdd   0 3.3" \
-        "Vdd12   supply12 0 {vdd12}" \
-        "Rdd12   supply12 vdd12 10" \
-        "Ven     drive 0 pulse(0 3.3 $period 1n 1n [expr {0.6 * $period}] $period)" \
-        "Rsource drive en 1k" \
-        "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 t0 t1 t2 t3 t4 t5 licta" \
-        ".include [file join $::licta::command::root benches loads.spice]"]
-    lappend lines {*}[pin_sources $codes $period [expr {0.8 * $period}]]
+    set lines [::licta::trim_deck::whole "pulse(0 3.3 $period 1n 1n [expr {0.6 * $period}] $period)"]
+    lappend lines {*}[::licta::trim_deck::pin_sources $codes $period [expr {0.8 * $period}]]
     lappend lines ".control" "option temp=27" "save i(v.xload0.vsense)" \
-        "tran 2n [format %.6g [expr {([llength $codes] + 1) * $period}]]"
+        "tran 2n [format %.6g [expr {([llength $codes] + 1) * $period}]] 0 [::licta::trim_deck::largest 50n]"
     foreach index [::licta::trim::indices $codes] {
         set edge [expr {($index + 1) * $period}]
         lappend lines [format "meas tran code%d avg i(v.xload0.vsense) from=%.6g to=%.6g" $index \
@@ -119,14 +92,7 @@ proc ::licta::trim_bench::cycles_body {codes} {
 
 # one code at each temperature and supply, one enable edge each
 proc ::licta::trim_bench::points_body {name code points} {
-    set lines [list \
-        "Vdd     vdd   0 3.3" \
-        "Vdd12   supply12 0 {vdd12}" \
-        "Rdd12   supply12 vdd12 10" \
-        "Ven     drive 0 pulse(0 3.3 0.5u 1n 1n 5u 50u)" \
-        "Rsource drive en 1k" \
-        "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 t0 t1 t2 t3 t4 t5 licta" \
-        ".include [file join $::licta::command::root benches loads.spice]"]
+    set lines [::licta::trim_deck::whole "pulse(0 3.3 0.5u 1n 1n 5u 50u)"]
     foreach bit {0 1 2 3 4 5} level [::licta::trim::bits $code] {
         lappend lines "Vtrim$bit p$bit 0 {[expr {$level ? "vdd12" : "0"}]}" "Rtrim$bit p$bit t$bit 1k"
     }
@@ -134,23 +100,13 @@ proc ::licta::trim_bench::points_body {name code points} {
     foreach point $points index [::licta::trim::indices $points] {
         lassign $point temp supply
         lappend lines "option temp=$temp" "alter vdd dc = $supply" "alter @ven\[pulse\] = \[ 0 $supply 0.5u 1n 1n 5u 50u \]" \
-            "tran 2n 2u" \
+            "tran 2n 2u 0 [::licta::trim_deck::largest 50n]" \
             "meas tran point$index avg i(v.xload0.vsense) from=1.5u to=1.9u" \
             "echo \"point$index \$&point$index\" [expr {$index ? ">>" : ">"}] $name.txt" \
             "destroy all"
     }
     lappend lines ".endc"
     return [join $lines \n]
-}
-
-proc ::licta::trim_bench::currents {path prefix count} {
-    set pairs [::licta::figures::read_pairs $path]
-    set currents {}
-    for {set index 0} {$index < $count} {incr index} {
-        ::licta::figures::require $pairs $prefix$index
-        lappend currents [dict get $pairs $prefix$index]
-    }
-    return $currents
 }
 
 # --------------------------------------------------------------------------
@@ -171,7 +127,7 @@ proc ::licta::trim_bench::currents {path prefix count} {
     set sample [expr {[::licta::command::optional SIGNOFF_SEED] ne ""}]
     set body [expr {$sample ? [::licta::trim_bench::string_body $codes] : [::licta::trim_bench::ladder_body $codes]}]
     set path [::licta::command::simulate ladder [::licta::command::deck "Licta trim ladder" "" $body]]
-    set ladder [::licta::trim_bench::currents $path code [llength $codes]]
+    set ladder [::licta::trim_deck::currents $path code [llength $codes]]
     set conductance {}
     foreach resistance $ladder { lappend conductance [expr {1.0 / $resistance}] }
     set search [::licta::trim::search $codes $conductance [expr {1.0 / [lindex $ladder [lsearch $codes 0]]}]]
@@ -190,7 +146,7 @@ proc ::licta::trim_bench::currents {path prefix count} {
     set range $::licta::trim_bench::range
     set path [::licta::command::simulate untrimmed [::licta::command::deck "Licta untrimmed points" $circuit \
         [::licta::trim_bench::points_body untrimmed 0 $drift]]]
-    set untrimmed [::licta::trim_bench::currents $path point [llength $drift]]
+    set untrimmed [::licta::trim_deck::currents $path point [llength $drift]]
 
     set target $::licta::trim_bench::target
     set wanted [expr {[lindex $ladder [lsearch $codes 0]] * [lindex $untrimmed 0] / $target}]
@@ -205,7 +161,7 @@ proc ::licta::trim_bench::currents {path prefix count} {
     }]]
     set path [::licta::command::simulate cycles [::licta::command::deck "Licta trim cycles" $circuit \
         [::licta::trim_bench::cycles_body $near]]]
-    set currents [::licta::trim_bench::currents $path code [llength $near]]
+    set currents [::licta::trim_deck::currents $path code [llength $near]]
     set code [lindex $near 0]
     set best 1e99
     foreach candidate $near current $currents {
@@ -218,7 +174,7 @@ proc ::licta::trim_bench::currents {path prefix count} {
 
     set path [::licta::command::simulate points [::licta::command::deck "Licta trimmed points" $circuit \
         [::licta::trim_bench::points_body points $code [concat $range $drift]]]]
-    set trimmed [::licta::trim_bench::currents $path point [expr {[llength $range] + [llength $drift]}]]
+    set trimmed [::licta::trim_deck::currents $path point [expr {[llength $range] + [llength $drift]}]]
     set window [::licta::trim::window [lrange $trimmed 0 [llength $range]-1] $target]
     set trimmed_drift [lrange $trimmed [llength $range] end]
     set drift_trimmed [::licta::trim::drift [lindex $trimmed_drift 0] [lrange $trimmed_drift 1 end]]

@@ -118,3 +118,52 @@ proc ::licta::trim::drift {reference currents} {
     foreach current $currents { lappend deviations [expr {100 * ($current / $reference - 1)}] }
     return [worst $deviations]
 }
+
+# --------------------------------------------------------------------------
+# Carries
+# --------------------------------------------------------------------------
+
+# c = 2^k - 33 and the code above it, where bit k of c + 32 carries
+proc ::licta::trim::carries {} {
+    set pairs {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set low [expr {(1 << $bit) - 33}]
+        lappend pairs [list $low [expr {$low + 1}]]
+    }
+    return $pairs
+}
+
+# mean step of 1/I, from the end codes of a dict of code and leg current
+proc ::licta::trim::end_step {currents} {
+    variable lowest
+    variable highest
+    set step [expr {(1.0 / [dict get $currents $highest] - 1.0 / [dict get $currents $lowest]) \
+                    / ($highest - $lowest)}]
+    if {$step <= 0} {
+        error "the current does not fall from the lowest code to the highest"
+    }
+    return $step
+}
+
+# DNL of 1/I at each carry, bit 0 first, from a dict of code and leg current.
+# The step is the cell's own: the end-point line of 1/I from -32 to +31.
+proc ::licta::trim::carry_dnl {currents} {
+    variable lowest
+    variable highest
+    foreach code [lsort -integer -unique [list $lowest $highest {*}[join [carries]]]] {
+        if {![dict exists $currents $code]} {
+            error "no current for code $code"
+        }
+        set current [dict get $currents $code]
+        if {![string is double -strict $current] || $current <= 0} {
+            error "code $code carries no current ('$current')"
+        }
+    }
+    set step [end_step $currents]
+    set dnl {}
+    foreach pair [carries] {
+        lassign $pair low high
+        lappend dnl [expr {(1.0 / [dict get $currents $high] - 1.0 / [dict get $currents $low]) / $step - 1}]
+    }
+    return $dnl
+}

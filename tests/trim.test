@@ -102,4 +102,69 @@ test trim-3.2 {drift against the reference, and no currents fail} -body {
          [catch {::licta::trim::drift 10e-6 {}}]
 } -result {-3.000 1}
 
+# the ladder at the codes the carry bench runs, as a dict of code and current
+proc carry_ladder {{short {}} {scale 1.0}} {
+    set currents {}
+    foreach code [::licta::trim::codes] {
+        set u [expr {$code + 32}]
+        set r [expr {$u - 32}]
+        dict for {bit steps} $short {
+            if {($u >> $bit) & 1} { set r [expr {$r - $steps}] }
+        }
+        dict set currents $code [expr {$scale * 10e-6 / (1 + 0.01 * $r)}]
+    }
+    return $currents
+}
+
+proc rounded {values} { lmap value $values { format %.4f [expr {abs($value) < 5e-5 ? 0.0 : $value}] } }
+
+test trim-4.1 {carries: c = 2^k - 33 and the code above} -body {
+    ::licta::trim::carries
+} -result {{-32 -31} {-31 -30} {-29 -28} {-25 -24} {-17 -16} {-1 0}}
+
+test trim-4.2 {an ideal ladder has no DNL at any carry, at any scale} -body {
+    list [rounded [::licta::trim::carry_dnl [carry_ladder]]] \
+         [rounded [::licta::trim::carry_dnl [carry_ladder {} 0.8]]]
+} -result {{0.0000 0.0000 0.0000 0.0000 0.0000 0.0000} {0.0000 0.0000 0.0000 0.0000 0.0000 0.0000}}
+
+test trim-4.3 {a 16-step segment 1.12 steps short: DNL -1.12 into bit 4, +1.16 into bit 5} -body {
+    # the end-point line spans 61.88 steps of the ideal ladder
+    rounded [::licta::trim::carry_dnl [carry_ladder {4 1.12}]]
+} -result {0.0181 0.0181 0.0181 0.0181 -1.1222 1.1584}
+
+test trim-4.4 {a 2-step segment 0.3 steps long: +0.29 into bit 1, -0.30 out of it above} -body {
+    rounded [::licta::trim::carry_dnl [carry_ladder {1 -0.3}]]
+} -result {-0.0047 0.2938 -0.3033 -0.3033 -0.3033 -0.3033}
+
+test trim-4.5 {the two codes of a carry swapped are caught} -body {
+    set currents [carry_ladder]
+    set low [dict get $currents -17]
+    dict set currents -17 [dict get $currents -16]
+    dict set currents -16 $low
+    rounded [::licta::trim::carry_dnl $currents]
+} -result {0.0000 0.0000 0.0000 0.0000 -2.0000 0.0000}
+
+test trim-4.6 {a missing code fails} -body {
+    ::licta::trim::carry_dnl [dict remove [carry_ladder] -24]
+} -returnCodes error -result {no current for code -24}
+
+test trim-4.7 {a garbled or zero current fails} -body {
+    list [catch {::licta::trim::carry_dnl [dict replace [carry_ladder] 0 1.0e-6x]} a] $a \
+         [catch {::licta::trim::carry_dnl [dict replace [carry_ladder] 31 0]} b] $b
+} -result {1 {code 0 carries no current ('1.0e-6x')} 1 {code 31 carries no current ('0')}}
+
+test trim-4.8 {end codes swapped: the current rises, which fails} -body {
+    set currents [carry_ladder]
+    set low [dict get $currents -32]
+    dict set currents -32 [dict get $currents 31]
+    dict set currents 31 $low
+    ::licta::trim::carry_dnl $currents
+} -returnCodes error -result {the current does not fall from the lowest code to the highest}
+
+test trim-4.9 {end step: 1% of R1 in 1/I, in either end's scale} -body {
+    list [format %.4f [::licta::trim::end_step [carry_ladder]]] \
+         [format %.4f [expr {100 * 10e-6 * [::licta::trim::end_step [carry_ladder]]}]] \
+         [format %.4f [::licta::trim::end_step [carry_ladder {} 0.5]]]
+} -result {1000.0000 1.0000 2000.0000}
+
 cleanupTests
