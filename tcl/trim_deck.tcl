@@ -4,7 +4,12 @@
 
 source [file join [file dirname [info script]] trim.tcl]
 
-namespace eval ::licta::trim_deck {}
+# Largest step of the whole circuit's transients. At 50 ns Q1's model
+# stopped (timestep too small) in the start-up after an enable edge at tt
+# and fast_hot; 10 ns gave the 2 ns run's figures in 80% of its time.
+namespace eval ::licta::trim_deck {
+    variable step 10n
+}
 
 # largest transient step: the bench's own, or --at tmax=... for a check
 proc ::licta::trim_deck::largest {default} {
