@@ -245,8 +245,8 @@ R1 at code 0 (72.1 kohm with 32 steps in) keeps 0.78: the fixed part has
 37.0 of 49.8 kohm in rhigh (0.74) and every trim segment 0.86. The trim moves
 the current by up to 28%, and VBE's slope with it by VT ln 1.28 over 300 K,
 so R1's coefficient must follow the code: with the segments at the fixed
-part's share the trimmed drift was 0.49% worse than untrimmed at fast_hot
-(code +28), at 0.86 it is within 0.05% at both ends of the code.} -120 440 0 0 0.3 0.3 {layer=4}
+part's share the trimmed drift was 0.50% worse than untrimmed at fast_hot
+(code +28), at 0.86 it is within 0.06% of it at every corner.} -120 440 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 170 0 0 {name=Nq
 l=0.6u
 w=1u
