@@ -270,7 +270,8 @@ reverse-biases Q1 and leaves a different start each cycle.} -560 260 0 0 0.3 0.3
 T {Trim segments, 2^k steps of 0.70 kohm (1% of R1 at c = 0), 4 um wide
 because rhigh matches at 5% um: at 2 um the carry into c = 0 had a
 sigma of 0.28 step, at 4 um about 0.13. RT3 to RT5 repeat one rhigh
-unit and one rppd unit, so each segment holds the same rhigh share.} 460 570 0 0 0.45 0.45 {layer=11}
+unit (13.685 um) and RT4 and RT5 one rppd unit (23.78 um), with RT0 to RT3
+sized to the same rhigh share of 0.86.} 460 570 0 0 0.45 0.45 {layer=11}
 C {sg13g2_pr/rhigh.sym} 500 700 0 0 {name=RT5H1
 w=4e-6
 l=13.685e-6
