@@ -4,6 +4,8 @@
 
 source [file join [file dirname [info script]] .. tcl command.tcl]
 source [file join [file dirname [info script]] .. tcl detector.tcl]
+source [file join [file dirname [info script]] .. tcl shift.tcl]
+source [file join [file dirname [info script]] .. tcl trim.tcl]
 
 namespace eval ::licta::detector_bench {
     variable samples 20
@@ -65,12 +67,12 @@ proc ::licta::detector_bench::block {} {
     set circuit [::licta::netlist::subckt $circuits licta_shift]
     set kept {}
     foreach words [dict get $circuit lines] {
-        if {[regexp -nocase {^xm((lp|ln|pa|pb|na|nb|gp|gn)[0-5]|ra|rb|rn|re|rp|ip1|in1)$} [lindex $words 0]]} {
+        if {[regexp -nocase {^xm((lp|ln|pa|pb|na|nb|gp|gn)[0-5]|ra|rb|rn|re|rp|rk|ip1|in1)$} [lindex $words 0]]} {
             lappend kept $words
         }
     }
-    if {[llength $kept] != 55} {
-        error "expected 55 shifter and replica devices in licta_shift, found [llength $kept]"
+    if {[llength $kept] != 56} {
+        error "expected 56 shifter and replica devices in licta_shift, found [llength $kept]"
     }
     dict set circuit lines $kept
     set body [concat [list [::licta::netlist::text $circuit licta_flips]] $lines [list \
@@ -79,6 +81,47 @@ proc ::licta::detector_bench::block {} {
         "Cdd12   vdd12 0 1p" \
         "Xshift  vdd 0 vdd12 drive_b drive 0 trim0 trim1 trim2 trim3 trim4 trim5 tb0 tb1 tb2 tb3 tb4 tb5 licta_flips"]]
     return [list [join $body \n] $probes]
+}
+
+# the whole licta_shift from the schematic, preset and captured twice:
+# first with vdd12 at 0 V and the pins low, then with vdd12 at the corner's
+# level and the pins at code -22; the window stays open 150 ns each time
+proc ::licta::detector_bench::capture {} {
+    set circuits [::licta::netlist::read [file join $::licta::command::root build netlist licta.spice]]
+    set lines [list [::licta::netlist::text [::licta::netlist::subckt $circuits licta_shift] licta_shift] \
+        "Vdd     vdd   0 {vdd}" \
+        "Vdd12   supply12 0 pwl(0 0 1.2u 0 1.3u {vdd12})" \
+        "Rdd12   supply12 vdd12 10" \
+        "Cdd12   vdd12 0 1p" \
+        "Venb    en_b 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1.0u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0)" \
+        "Veni    en_i 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.0u {vdd} 1.001u 0 1.5u 0 1.501u {vdd})" \
+        "Vstart  started 0 pwl(0 0 0.65u 0 0.651u {vdd} 1.0u {vdd} 1.2u 0 1.65u 0 1.651u {vdd})"]
+    foreach bit {0 1 2 3 4 5} level [::licta::trim::bits -22] {
+        if {$level} {
+            lappend lines "Vbit$bit bit$bit 0 pwl(0 0 1.3u 0 1.301u 1)" "Bpin$bit pin$bit 0 v = v(bit$bit) * v(vdd12)"
+        } else {
+            lappend lines "Vbit$bit bit$bit 0 0" "Bpin$bit pin$bit 0 v = 0"
+        }
+        lappend lines "Rtrim$bit pin$bit trim$bit 1k" "Ctb$bit tb$bit 0 [expr {$bit == 5 ? "0.1p" : "0.2p"}]"
+    }
+    lappend lines \
+        "Xshift  vdd 0 vdd12 en_b en_i started trim0 trim1 trim2 trim3 trim4 trim5 tb0 tb1 tb2 tb3 tb4 tb5 licta_shift"
+    return [join $lines \n]
+}
+
+# tb levels at the end of each capture, as bits
+proc ::licta::detector_bench::capture_control {name} {
+    set lines [list ".control" "save v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5)" "tran 1n 2u 0 20n"]
+    set first 1
+    foreach {case at} {absent 0.95u coded 1.95u} {
+        foreach bit {0 1 2 3 4 5} {
+            lappend lines "meas tran ${case}$bit find v(tb$bit) at=$at" \
+                "echo \"${case}$bit \$&${case}$bit\" [expr {$first ? ">" : ">>"}] $name.txt"
+            set first 0
+        }
+    }
+    lappend lines ".endc"
+    return $lines
 }
 
 # the corner's header with the mismatch sections and a fixed seed
@@ -124,6 +167,9 @@ proc ::licta::detector_bench::sample_header {seed} {
 
     # spread of both margins over fixed-seed mismatch samples of the block
     lassign [::licta::detector_bench::block] block block_probes
+    # the captures run at the high supply only, where the replica flips
+    # highest against 1.08 V
+    set captures [expr {[::licta::command::setting SIGNOFF_VDD] > 3.45}]
     set above {}
     set below {}
     for {set seed 1} {$seed <= $::licta::detector_bench::samples} {incr seed} {
@@ -134,6 +180,21 @@ proc ::licta::detector_bench::sample_header {seed} {
             $block_probes xshift.ry]
         lappend above [dict get $margins above_mv]
         lappend below [dict get $margins below_mv]
+
+        if {!$captures} { continue }
+        set deck [join [list "* licta_shift captures, mismatch sample $seed" \
+            ".include [::licta::detector_bench::sample_header $seed]" [::licta::detector_bench::capture] \
+            {*}[::licta::detector_bench::capture_control capture_$seed] ".end"] \n]
+        set levels [::licta::figures::read_pairs [::licta::command::simulate capture_$seed $deck]]
+        set half [expr {[::licta::command::setting SIGNOFF_VDD] / 2.0}]
+        foreach case {absent coded} code {0 -22} {
+            set bits {}
+            foreach bit {0 1 2 3 4 5} {
+                ::licta::figures::require $levels [list $case$bit]
+                lappend bits [expr {[dict get $levels $case$bit] > $half}]
+            }
+            lappend wrong($case) [::licta::shift::wrong_bits $bits $code]
+        }
     }
 
     set guard $::licta::detector_bench::guard
@@ -147,4 +208,8 @@ proc ::licta::detector_bench::sample_header {seed} {
         puts [format "%s = %.6g" $figure [::licta::detector::guarded $margin $values $guard]]
     }
     puts [format "shifter_flip_v = %.6g" [dict get $nominal highest]]
+    if {$captures} {
+        puts "capture_absent_bits = [tcl::mathfunc::max {*}$wrong(absent)]"
+        puts "capture_coded_bits = [tcl::mathfunc::max {*}$wrong(coded)]"
+    }
 }

@@ -12,22 +12,6 @@ proc ::licta::disable_bench::indices {items} {
     return $indices
 }
 
-# every net inside the flat licta, less its ports
-proc ::licta::disable_bench::inner_nets {flat} {
-    set nets {}
-    foreach device [::licta::netlist::devices $flat] {
-        foreach net [lindex $device 1] {
-            if {$net ni [dict get $flat ports] && $net ni $nets && ![string is double -strict $net]} {
-                lappend nets $net
-            }
-        }
-    }
-    if {![llength $nets]} {
-        error "the flat licta holds no inner net"
-    }
-    return [lsort $nets]
-}
-
 # licta enabled at 1 us and 12 us for 5 us each, code 0 on the first edge
 # pair and -1 on the second, so every trim bit is scanned in both states
 proc ::licta::disable_bench::stimulus {} {
@@ -47,7 +31,7 @@ proc ::licta::disable_bench::stimulus {} {
 
 ::licta::command::report {
     set flat [::licta::command::flat_licta]
-    set nets [::licta::disable_bench::inner_nets $flat]
+    set nets [::licta::netlist::junction_nets $flat]
 
     # peaks over the 3 to 4 us after each edge; the pulse on the first disable edge
     set windows {1u 4u 6u 10u 12u 15u 17u 20u}

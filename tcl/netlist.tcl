@@ -305,3 +305,22 @@ proc ::licta::netlist::r1_string {circuits name} {
     }
     return [text [dict create ports {r1t vss tb0 tb1 tb2 tb3 tb4 tb5} lines $lines] $name]
 }
+
+# inner nets on a terminal of a MOS or an HBT, where a junction can conduct;
+# nets that reach only resistor bodies, capacitors or floating metal are left out
+proc ::licta::netlist::junction_nets {circuit} {
+    set nets {}
+    foreach device [devices $circuit] {
+        lassign $device name nodes model
+        if {![regexp -nocase {^(sg13_(hv|lv)_(nmos|pmos)|npn13g2)$} $model]} { continue }
+        foreach net $nodes {
+            if {$net ni [dict get $circuit ports] && $net ni $nets && ![string is double -strict $net]} {
+                lappend nets $net
+            }
+        }
+    }
+    if {![llength $nets]} {
+        error "the circuit holds no inner net on a transistor"
+    }
+    return [lsort $nets]
+}

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval ::licta::shift {}
 
@@ -44,4 +45,32 @@ proc ::licta::shift::highest {peaks allowance} {
         if {$worst eq "" || $peak > [dict get $peaks $worst]} { set worst $net }
     }
     return [list [expr {[dict get $peaks $worst] - $allowance}] $worst]
+}
+
+# switch gate levels tb0..tb5 that a code gives: tb is high where a
+# segment is shorted, that is where bit k of c + 32 is low
+proc ::licta::shift::gates {code} {
+    set levels {}
+    foreach bit {0 1 2 3 4 5} level [::licta::trim::bits $code] {
+        lappend levels [expr {$bit == 5 ? $level : !$level}]
+    }
+    return $levels
+}
+
+# captured gate levels against code 0 or the pins' code, whichever is
+# nearer: the count of bits that match neither
+proc ::licta::shift::wrong_bits {levels code} {
+    if {[llength $levels] != 6} {
+        error "six gate levels expected, got [llength $levels]"
+    }
+    set best 6
+    foreach legal [list [gates 0] [gates $code]] {
+        set count 0
+        foreach got $levels want $legal {
+            if {$got ni {0 1}} { error "gate level '$got' is no bit" }
+            incr count [expr {$got != $want}]
+        }
+        set best [expr {min($best, $count)}]
+    }
+    return $best
 }

@@ -97,3 +97,11 @@ XST0 s1 tb0 vss vss sg13_hv_nmos w=80u l=0.6u ng=8
 test netlist-7.2 {a core with no trim switch fails} -body {
     ::licta::netlist::r1_string [::licta::netlist::read [case core_no_trim.spice]] r1
 } -returnCodes error -result {licta_core holds no trim switch}
+
+test netlist-8.1 {junction nets: transistor terminals only, ports and floating metal left out} -body {
+    ::licta::netlist::junction_nets [::licta::netlist::subckt [::licta::netlist::read [file join $cases junctions.spice]] licta]
+} -result {a b qb}
+
+test netlist-8.2 {a circuit with no transistor has no junction net} -body {
+    ::licta::netlist::junction_nets [dict create ports {a} lines {{R1 a b 1k}}]
+} -returnCodes error -result {the circuit holds no inner net on a transistor}

@@ -45,4 +45,22 @@ test shift-3.2 {no peaks fails} -body {
     ::licta::shift::highest {} 1.2
 } -returnCodes error -result {no peaks given}
 
+test shift-4.1 {gate levels of code 0 and code -22, tb0 first} -body {
+    list [::licta::shift::gates 0] [::licta::shift::gates -22]
+} -result {{1 1 1 1 1 0} {1 0 1 0 1 1}}
+
+test shift-4.2 {either legal capture has no wrong bit} -body {
+    list [::licta::shift::wrong_bits {1 1 1 1 1 0} -22] [::licta::shift::wrong_bits {1 0 1 0 1 1} -22]
+} -result {0 0}
+
+test shift-4.3 {a split capture counts against the nearer code} -body {
+    list [::licta::shift::wrong_bits {1 0 1 1 1 0} -22] [::licta::shift::wrong_bits {1 1 1 1 1 1} -22] \
+         [::licta::shift::wrong_bits {0 0 0 0 0 0} 0]
+} -result {1 1 5}
+
+test shift-4.4 {a level that is no bit, or a short list, fails} -body {
+    list [catch {::licta::shift::wrong_bits {1 1 1 1 1 0.5} 0} a] $a \
+         [catch {::licta::shift::wrong_bits {1 1 1} 0} b] $b
+} -result {1 {gate level '0.5' is no bit} 1 {six gate levels expected, got 3}}
+
 cleanupTests
