@@ -13,7 +13,8 @@ proc ::licta::disable_bench::indices {items} {
 }
 
 # licta enabled at 1 us and 12 us for 5 us each, code 0 on the first edge
-# pair and -1 on the second, so every trim bit is scanned in both states
+# pair and -1 on the second, so every trim bit is scanned in both states;
+# the pins move at 10.5 us while disabled, apart from the edges
 proc ::licta::disable_bench::stimulus {} {
     set lines [list \
         "Vdd     vdd   0 {vdd}" \
@@ -21,7 +22,7 @@ proc ::licta::disable_bench::stimulus {} {
         "Rdd12   supply12 vdd12 10" \
         "Ven     drive 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 12u 0 12.001u {vdd} 17u {vdd} 17.001u 0)" \
         "Rsource drive en 1k" \
-        "Vcode   code  0 pwl(0 0 8u 0 8.001u {vdd12})"]
+        "Vcode   code  0 pwl(0 0 10.5u 0 10.501u {vdd12})"]
     for {set bit 0} {$bit < 6} {incr bit} { lappend lines "Rtrim$bit code trim$bit 1k" }
     lappend lines \
         "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 licta" \
@@ -33,8 +34,9 @@ proc ::licta::disable_bench::stimulus {} {
     set flat [::licta::command::flat_licta]
     set nets [::licta::netlist::junction_nets $flat]
 
-    # peaks over the 3 to 4 us after each edge; the pulse on the first disable edge
-    set windows {1u 4u 6u 10u 12u 15u 17u 20u}
+    # peaks over the 3 to 4 us after each edge, then over the pin change;
+    # the pulse on the first disable edge
+    set windows {1u 4u 6u 10u 12u 15u 17u 20u 10.4u 11.9u}
     set lines [list ".control" "save v(vdd) i(v.xload0.vsense)"]
     foreach net $nets { lappend lines "save v(xdut.$net)" }
     lappend lines "tran 1n 20u 0 50n" \
@@ -45,7 +47,7 @@ proc ::licta::disable_bench::stimulus {} {
         "echo \"pulse_floor \$&pulse_floor\" >> disable.txt" \
         "echo \"pulse_charge \$&pulse_charge\" >> disable.txt"
     foreach net $nets index [::licta::disable_bench::indices $nets] {
-        foreach {from to} $windows edge {0 1 2 3} {
+        foreach {from to} $windows edge {0 1 2 3 4} {
             lappend lines "meas tran peak${index}_$edge max v(xdut.$net) from=$from to=$to" \
                 "meas tran dip${index}_$edge min v(xdut.$net) from=$from to=$to" \
                 "echo \"peak${index}_$edge \$&peak${index}_$edge\" >> disable.txt" \
@@ -62,6 +64,8 @@ proc ::licta::disable_bench::stimulus {} {
     set supply [::licta::command::setting SIGNOFF_VDD]
     set worst -1e99
     set lowest 1e99
+    set pin_high -1e99
+    set pin_low 1e99
     set report {}
     foreach net $nets index [::licta::disable_bench::indices $nets] {
         set peaks {}
@@ -71,6 +75,9 @@ proc ::licta::disable_bench::stimulus {} {
             lappend peaks [dict get $pairs peak${index}_$edge]
             lappend dips [dict get $pairs dip${index}_$edge]
         }
+        ::licta::figures::require $pairs [list peak${index}_4 dip${index}_4]
+        set pin_high [expr {max($pin_high, [dict get $pairs peak${index}_4] - $supply)}]
+        set pin_low [expr {min($pin_low, [dict get $pairs dip${index}_4])}]
         set above [expr {[tcl::mathfunc::max {*}$peaks] - $supply}]
         set below [tcl::mathfunc::min {*}$dips]
         lappend report [format "%-24s %8.4f %8.4f" $net $above $below]
@@ -86,6 +93,8 @@ proc ::licta::disable_bench::stimulus {} {
     ::licta::figures::require $pairs {pulse_peak pulse_floor pulse_charge}
     puts [format "node_above_vdd_v = %.6g" $worst]
     puts [format "node_below_vss_v = %.6g" [expr {-$lowest}]]
+    puts [format "pin_change_above_vdd_v = %.6g" $pin_high]
+    puts [format "pin_change_below_vss_v = %.6g" [expr {-$pin_low}]]
     puts [format "disable_pulse_ua = %.6g" [expr {1e6 * [dict get $pairs pulse_peak]}]]
     puts [format "disable_charge_fc = %.6g" [expr {1e15 * ([dict get $pairs pulse_charge] - 1e-6 * [dict get $pairs pulse_floor])}]]
 }

@@ -9,14 +9,14 @@ source [file join [file dirname [info script]] .. tcl trim.tcl]
 namespace eval ::licta::shift_bench {
     variable stop 58e-6
     # pin codes from (us), each bit driven at vdd12 with 0.2 ns edges
-    variable codes {0 0 21.5 -16 27.0 21 27.5 -22 28.0 21 28.3 0 30.0 -16 39.6 -22}
+    variable codes {0 0 21.5 -16 27.0 21 27.5 -22 28.0 21 28.3 0 30.0 -16 31.0 0 39.6 -22}
 }
 
 # Events (us): vdd ramps to 5 with en tied high and vdd12 off; vdd12 rises
 # at 20, and the pins take code -16 at 21.5 while enabled; an enable edge at
 # 24 captures -16; from 27 to 28.3 the pins swing between 21 and -22, every
 # bit against its neighbours, then return to 0 while enabled; the pins take
-# -16 at 30 while disabled, and vdd12 falls at 30.5; an enable edge at 32
+# -16 at 30 while disabled, and vdd12 and the pins fall at 30.5; an enable edge at 32
 # with vdd12 absent; vdd12 and code 0 return for the reference edge at 36.5.
 # The pins take -22 at 39.6, the supplies fall, and vdd ramps again from 43
 # to 48 with en tied high while vdd12 crosses the detector's band (0.45 to
@@ -34,23 +34,30 @@ proc ::licta::shift_bench::stimulus {} {
         "+                      40u {vdd12} 40.5u 0 46u 0.45 51u 1.1 52u {vdd12})" \
         "Rdd12   supply12 vdd12 10"]
     for {set bit 0} {$bit < 6} {incr bit} {
-        set points {0 0}
+        set points [list 0 "{vdd12}"]
         set level 0
         foreach {start code} $codes {
             set next [lindex [::licta::trim::bits $code] $bit]
             if {$next != $level} {
-                lappend points [format %.6gu $start] $level [format %.6gu [expr {$start + 0.0002}]] $next
+                lappend points [format %.6gu $start] [drive $level] [format %.6gu [expr {$start + 0.0002}]] [drive $next]
                 set level $next
             }
         }
-        # a pin of the 1.2 V logic: its bit times vdd12, through 1 kohm
+        # a pin of the 1.2 V logic: an inverter on vdd12, so a high pin
+        # follows vdd12 as it ramps or falls
         lappend lines "Vbit$bit bit$bit 0 pwl([join $points])" \
-            "Bpin$bit pin$bit 0 v = v(bit$bit) * v(vdd12)" "Rtrim$bit pin$bit trim$bit 1k"
+            "XPpin$bit trim$bit bit$bit vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u ng=1" \
+            "XNpin$bit trim$bit bit$bit 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1"
     }
     lappend lines \
         "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 licta" \
         ".include [file join $::licta::command::root benches loads.spice]"
     return $lines
+}
+
+# the inverter's input for a pin level
+proc ::licta::shift_bench::drive {level} {
+    return [expr {$level ? 0 : "{vdd12}"}]
 }
 
 # leg 0 over the quiet stretch of each event, and the peak of every net
@@ -61,7 +68,7 @@ proc ::licta::shift_bench::control {thin} {
     set vectors [list i(v.xload0.vsense)]
     foreach net $thin { lappend vectors [probe $net] }
     set lines [list ".control" "save [join $vectors]" \
-        "tran 0.1n [format %.6g $::licta::shift_bench::stop] 0 50n"]
+        "tran 0.1n [format %.6g $::licta::shift_bench::stop] 0 10n"]
     set first 1
     foreach {name from to} $windows {
         lappend lines "meas tran $name avg i(v.xload0.vsense) from=${from}u to=${to}u" \

@@ -125,12 +125,12 @@ test figures-7.3 {an operating point without the sink fails} -body {
     ::licta::figures::operating [dict create vds 0.6 vdsat 0.35 leg0 1e-5]
 } -returnCodes error -result {no value for sink}
 
-test figures-6.1 {worst signed value, found in either order} -body {
+test figures-8.1 {worst signed value, found in either order} -body {
     list [::licta::figures::worst_signed {0.1 -0.25 0.2}] [::licta::figures::worst_signed {0.2 -0.25 0.1}] \
          [::licta::figures::worst_signed {-0.1 0.3}]
 } -result {-0.25 -0.25 0.3}
 
-test figures-6.2 {no values fail} -body {
+test figures-8.2 {no values fail} -body {
     ::licta::figures::worst_signed {}
 } -returnCodes error -result {no values to pick a worst from}
 
