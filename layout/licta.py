@@ -21,8 +21,12 @@ QUIET = ["vss", "pg", "vss", "ng", "vss", "pc", "vss"]
 # en and ready run apart, with trim bits that are still while enabled between
 SWITCHING = ["off", "off_b", "en_b", "en_i", "en", "started", "tb0", "ready",
              "tb1", "tb2", "tb3", "tb4", "tb5",
-             "vdd12", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
-             "iout0", "iout1", "iout2", "iout3"]
+             "vdd12", "trim0", "shield1", "trim1", "shield2", "trim2", "shield3", "trim3",
+             "shield4", "trim4", "shield5", "trim5", "iout0", "iout1", "iout2", "iout3"]
+# vss tracks between the trim inputs, which end on thin-oxide gates: side by
+# side, neighbouring pins coupled 0.4 to 3.7 fF into each other
+SHIELDS = ["shield1", "shield2", "shield3", "shield4", "shield5"]
+SHIELD_X = 2.0
 PITCH = 1.2
 HOLE = 0.45
 WIDTH = 0.5
@@ -134,6 +138,8 @@ def main():
             reach[port] = (min(low, centre), max(high, centre))
     for port in LEFT_PINS:
         reach[port] = (0.0, reach[port][1])
+    for shield in SHIELDS:
+        reach[shield] = (SHIELD_X, max(reach[f"trim{bit}"][1] for bit in range(6)))
     for port in RIGHT_PINS:
         reach[port] = (reach[port][0], width)
     for net, (low, high) in reach.items():
@@ -142,8 +148,13 @@ def main():
             end = low if net in LEFT_PINS else high - 1.0
             top.pin(layer, net, end, y - WIDTH / 2, end + 1.0, y + WIDTH / 2)
         top.box(layer, low - STUB / 2, y - WIDTH / 2, high + STUB / 2, y + WIDTH / 2)
-        if net not in LEFT_PINS + RIGHT_PINS:
+        if net not in LEFT_PINS + RIGHT_PINS + SHIELDS:
             top.label(layer, net, (low + high) / 2, y)
+
+    # the shields drop to the vss rail on one Metal2 strap in the left margin
+    top.box("Metal2", SHIELD_X - 0.5, 0, SHIELD_X + 0.5, max(switching_y[name] for name in SHIELDS) + WIDTH / 2)
+    for shield in SHIELDS:
+        top.via_stack("Metal2", "Metal3", SHIELD_X, switching_y[shield])
 
     # vss plane with its holes, fed from straps at both ends of the row
     sheet = db.Region(db.Box(kit.um(1.0), kit.um(plane[0]), kit.um(width - 1.0), kit.um(plane[1])))
