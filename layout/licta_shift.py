@@ -25,8 +25,9 @@ SHIELD_TOP = 16.2            # vss columns and lanes stop under the vdd rail
 # latch channel tracks on Metal2
 TRACK = {"d": 9.4, "m": 9.9, "mb": 10.4}
 
-# global band on Metal3 above the PMOS row, vss below it
-BAND = {"vss": 14.3, "w": 14.72, "wb": 15.14, "mg": 15.56, "mgb": 15.98}
+# global band on Metal3 above the PMOS row: vss below it, and a second vss
+# track parting the window clocks from the buffered good nets
+BAND = {"vss": 13.88, "w": 14.3, "wb": 14.72, "shield": 15.14, "mgd": 15.56, "mgdb": 15.98}
 
 COLUMN  = 0.5                # vss column between slices
 PITCH   = 1.5                # latch column pitch
@@ -162,11 +163,12 @@ def top_contact(x, top):
 # --------------------------------------------------------------------------
 # Shifter: Mna/Mnb pull-downs, Mpa/Mpb loads on end, buffer Mgn/Mgp
 # --------------------------------------------------------------------------
-def shifter_core(x, na, nb, pa, pb, sb, s, buffer_from):
+def shifter_core(x, na, nb, pa, pb, sb, s, buffer_from, reach=4.19):
     """The cross-coupled pair; sb is the node under pa, s the one under pb.
 
     na and nb are (name, w, l, offset, left net) with the right strip on
-    sb and s. buffer_from picks the node that gates the buffer."""
+    sb and s. buffer_from picks the node that gates the buffer, whose gate
+    contact sits reach to the right of x."""
     name, w, l, offset, _ = na
     mos(name, HV_N, w, l, x + offset, N_Y)
     name, w, l, offset, _ = nb
@@ -193,16 +195,16 @@ def shifter_core(x, na, nb, pa, pb, sb, s, buffer_from):
     # sb over s on Metal2 to the far load's gate
     m1(x + 1.37, 9.6, x + 2.35, 9.9)
     via1(x + 2.2, 9.75)
-    cross_end = x + 4.19 if buffer_from == sb else x + 3.15
+    cross_end = x + reach if buffer_from == sb else x + 3.15
     track(9.75, x + 2.2, cross_end)
     lane(x + 3.15, 9.75, P_Y + 0.62)
 
     # buffer in the next column; its gate is reached at y 9.75
     if buffer_from == sb:
-        via1(x + 4.19, 9.75)
+        via1(x + reach, 9.75)
     else:
-        m1(x + 2.86, 9.6, x + 4.34, 9.9)
-    contact(x + 4.19, 9.75, with_via=False)
+        m1(x + 2.86, 9.6, x + reach + 0.15, 9.9)
+    contact(x + reach, 9.75, with_via=False)
 
 
 def buffer(x, nmos, pmos):
@@ -313,7 +315,7 @@ def bit_slice(x, k):
         contact(c6 + 0.59, TRACK["m"])
         track(TRACK["m"], left(latch_x), c6 + 0.59)
         track(TRACK["mb"], latch_x + PITCH + 0.59, left(latch_x + 3 * PITCH))
-        band_drop("mg", *top_contact(c7, P_Y + 2.0))
+        band_drop("mgd", *top_contact(c7, P_Y + 2.0))
         end = c7 + 1.28
     else:
         # NOR: PMOS in series through op5 as two-finger devices
@@ -342,10 +344,10 @@ def bit_slice(x, k):
         track(TRACK["mb"], latch_x + PITCH + 0.59, q + 1.03)
         track(TRACK["m"], left(latch_x), m_contact)
 
-        # mgb on the second pair's gates, joined above the PMOS
+        # mgdb on the second pair's gates, joined above the PMOS
         poly(p + 0.34, P_Y + 2.18, p + 1.72, P_Y + 2.6)
         contact(p + 1.03, P_Y + 2.4)
-        band_drop("mgb", p + 1.03, P_Y + 2.4)
+        band_drop("mgdb", p + 1.03, P_Y + 2.4)
 
         # op5 between the middle strips
         via1(q + 1.03, 12.2)
@@ -388,13 +390,23 @@ def detector_slice(x):
     via1(right(c, 0.6), y_w)
     band_drop("wb", right(c, 0.6), y_w)
 
-    # replica pair on the shifter's drawing
+    # replica pair on the shifter's drawing, its ry keeper to the right
     core = x + 6.1
+    keeper = core + 3.4
     mos("Mre", HV_N, 2.0, 0.6, core - 1.6, N_Y)
     strip(left(core - 1.6), STRAP[0], N_Y)
-    n_bridge(right(core - 1.6, 0.6), left(core - 0.08))
-    shifter_core(core, ("Mrn", 2.0, 1.0, -0.08, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
-                 ("Mra", 0.3, 2.0), ("Mrb", 0.3, 2.0), "rx", "ry", "ry")
+    n_bridge(right(core - 1.6, 0.6), left(core + 0.22))
+    shifter_core(core, ("Mrn", 2.0, 0.7, 0.22, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
+                 ("Mra", 0.3, 2.0), ("Mrb", 0.3, 2.0), "rx", "ry", "ry", reach=6.99)
+
+    # Mrk: drain up to ry, gate from rx below the ry run to the buffer
+    mos("Mrk", HV_N, 0.3, 2.0, keeper, N_Y)
+    strip(left(keeper), N_Y + 0.3, 9.7)
+    strip(right(keeper, 2.0), STRAP[0], N_Y)
+    poly(keeper + 1.1, N_Y + 0.3, keeper + 1.6, 9.16)
+    contact(keeper + 1.35, 9.0)
+    lane(core + 3.15, 9.0, 9.75)
+    track(9.0, core + 3.15, keeper + 1.35)
 
     # en_i from its port to the enable device
     poly(core - 1.26, N_Y + 2.0, core - 0.66, N_Y + 2.55)
@@ -402,9 +414,9 @@ def detector_slice(x):
     cell.stub("en_i", core - 0.96, N_Y + 2.4 - 0.145, HEIGHT)
 
     # vdd12 on the replica's gate, down to the bar
-    poly(core + 0.26, 6.04, core + 1.26, N_Y)
-    contact(core + 0.76, 6.2, with_via=False)
-    m1(core + 0.68, VDD12_BAR[1] - 0.05, core + 0.84, 6.1)
+    poly(core + 0.56, 6.04, core + 1.26, N_Y)
+    contact(core + 0.96, 6.2, with_via=False)
+    m1(core + 0.88, VDD12_BAR[1] - 0.05, core + 1.04, 6.1)
 
     # en_b to the preset device by poly under the strap
     gate_b = b + 0.34
@@ -413,7 +425,7 @@ def detector_slice(x):
     poly(core + 2.15, 5.6, core + 2.75, N_Y)
 
     # buffers: rgb from ry, good from rgb
-    e, f = core + 3.6, core + 5.1
+    e, f = core + 6.4, core + 7.9
     buffer(e, ("Min1", 0.3, 0.6, "vss", "rgb"), ("Mip1", 0.3, 0.5, "vdd", "rgb"))
     column(f, ("Min2", 0.5, 0.6, "vss", "good"), ("Mip2", 0.5, 0.5, "vdd", "good"))
     m1(right(e, 0.6) - 0.08, 10.04, f + 0.74, 10.36)
@@ -424,16 +436,24 @@ def detector_slice(x):
     m1(right(f, 0.6) + 0.12, N_Y + 0.4, right(f, 0.6) + 0.28, P_Y - 0.2)
     m1(right(f, 0.5) - 0.08, P_Y - 0.3, right(f, 0.6) + 0.28, P_Y + 0.1)
 
-    # good latch, the bit latch with good in, mg and mgb out to the band
-    latch_x = core + 7.0
+    # good latch, the bit latch with good in; mg and mgb stay local
+    latch_x = core + 9.8
     n_bridge(right(f, 0.6), left(latch_x))
-    _, mb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
-    mg_x, mgb_x = latch_x + 6.5, latch_x + 6.0
-    track(TRACK["m"], left(latch_x), mg_x)
-    band_drop("mg", mg_x, TRACK["m"])
-    track(TRACK["mb"], mb_contact, mgb_x)
-    band_drop("mgb", mgb_x, TRACK["mb"])
-    return core, mg_x + 0.5
+    mg_contact, mgb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
+    track(TRACK["m"], left(latch_x), mg_contact)
+
+    # buffers: mgd from mgb, mgdb from mgd, both out to the band
+    g, h = latch_x + 4 * PITCH, latch_x + 5 * PITCH
+    buffer(g, ("Mdn1", 0.5, 0.6, "vss", "mgd"), ("Mdp1", 1.0, 0.5, "vdd", "mgd"))
+    buffer(h, ("Mdn2", 0.5, 0.6, "vss", "mgdb"), ("Mdp2", 1.0, 0.5, "vdd", "mgdb"))
+    track(TRACK["mb"], mgb_contact, g + 0.59)
+    contact(g + 0.59, TRACK["mb"])
+    m1(right(g, 0.6) - 0.08, 9.6, h + 0.74, 9.9)
+    contact(h + 0.59, 9.75, with_via=False)
+    for column_x, net in ((g, "mgd"), (h, "mgdb")):
+        via1(right(column_x, 0.6), 10.5)
+        band_drop(net, right(column_x, 0.6), 10.5)
+    return core, h + 1.28
 
 
 # --------------------------------------------------------------------------
@@ -458,21 +478,23 @@ for cx in slice_x:
     m2(cx, 0, cx + COLUMN, SHIELD_TOP)
     for y in (3.5, 6.5, 8.0, 10.0, 12.0, 14.0):
         cell.box("Via1", cx + 0.155, y - 0.095, cx + 0.345, y + 0.095)
-    via2(cx + COLUMN / 2, BAND["vss"])
+    for net in ("vss", "shield"):
+        via2(cx + COLUMN / 2, BAND[net])
 
 # strap under the NMOS row, cut where vdd12 rises to the replica gate
-m1(slice_x[0], STRAP[0], core + 0.48, STRAP[1])
-m1(core + 1.04, STRAP[0], WIDTH - 0.3, STRAP[1])
+m1(slice_x[0], STRAP[0], core + 0.68, STRAP[1])
+m1(core + 1.24, STRAP[0], WIDTH - 0.3, STRAP[1])
 m1(core + 1.6, RAIL - 0.2, core + 2.1, STRAP[1])
 
 # vdd12: port at the left edge, bar along the thin-oxide band
 cell.stub("vdd12", vdd12_x, VDD12_BAR[0], HEIGHT)
-m1(0.1, VDD12_BAR[0], core + 1.0, VDD12_BAR[1])
+m1(0.1, VDD12_BAR[0], core + 1.1, VDD12_BAR[1])
 via1(vdd12_x, sum(VDD12_BAR) / 2, along="x")
 cell.box("NWell", 0.0, LV_WELL[0], lv_end, LV_WELL[1])
 
-# band: vss shield below the four global nets
-cell.box("Metal3", 0.2, BAND["vss"] - 0.1, WIDTH - 0.2, BAND["vss"] + 0.1)
+# band: vss below the global nets and between the clocks and the good nets
+for net in ("vss", "shield"):
+    cell.box("Metal3", 0.2, BAND[net] - 0.1, WIDTH - 0.2, BAND[net] + 0.1)
 for net, xs in band_x.items():
     track(BAND[net], min(xs), max(xs), layer="Metal3")
 
