@@ -73,8 +73,8 @@ antenna: build/gds/licta.gds tcl/antenna.tcl
 		-rd threads=1 > build/antenna/run.log 2>&1 || { tail -n 5 build/antenna/run.log; exit 1; }
 	set -o pipefail; tclsh tcl/antenna.tcl build/antenna/licta.lyrdb | tee build/antenna/count.txt
 
-# wiring coupling onto licta_shift's sb, s and tkb nodes and between trim
-# pins, from the extracted top cell
+# wiring coupling onto licta_shift's sb, s and tkb nodes, onto the good
+# latch and between trim pins, from the extracted top cell
 shift-coupling: build/pex/licta.spice tcl/shift_coupling.tcl
 	set -o pipefail; tclsh tcl/shift_coupling.tcl $< | tee build/pex/shift_coupling.txt
 

@@ -43,18 +43,38 @@ proc ::licta::shift_coupling::bit {net} {
     return ""
 }
 
-# {victim aggressor fF} onto every sb, s and tkb, largest first
-proc ::licta::shift_coupling::weak {caps} {
+# {victim aggressor fF} onto every net matching pattern, largest first
+proc ::licta::shift_coupling::onto {caps pattern} {
     variable supplies
     set rows {}
     dict for {pair value} $caps {
         foreach {victim aggressor} [list {*}$pair {*}[lreverse $pair]] {
-            if {[regexp {^xshift_(sb|s|tkb)[0-5]$} $victim] && $aggressor ni $supplies} {
+            if {[regexp $pattern $victim] && $aggressor ni $supplies} {
                 lappend rows [list $victim $aggressor [expr {$value * 1e15}]]
             }
         }
     }
     return [lsort -real -decreasing -index 2 $rows]
+}
+
+# every sb, s and tkb
+proc ::licta::shift_coupling::weak {caps} {
+    onto $caps {^xshift_(sb|s|tkb)[0-5]$}
+}
+
+# the good latch's nodes and the bit 5 NOR's middle node
+proc ::licta::shift_coupling::good {caps} {
+    onto $caps {^xshift_(mg|mgb|hpg|good|op5)$}
+}
+
+# the largest row whose aggressor is a window clock
+proc ::licta::shift_coupling::worst_window {rows} {
+    foreach row $rows {
+        if {[lindex $row 1] in {xshift_w xshift_wb}} {
+            return $row
+        }
+    }
+    return {}
 }
 
 # {trim trim fF} between different bits, largest first
@@ -90,6 +110,13 @@ if {[info exists argv0] && [file tail $argv0] eq "shift_coupling.tcl"} {
         foreach row $weak {
             puts [format "%-12s %-18s %8.4f fF" {*}$row]
         }
+        set good [::licta::shift_coupling::good $caps]
+        if {![llength $good]} {
+            error "no coupling onto the good latch's nodes"
+        }
+        foreach row $good {
+            puts [format "%-12s %-18s %8.4f fF" {*}$row]
+        }
         set trims [::licta::shift_coupling::trims $caps]
         foreach row $trims {
             puts [format "%-12s %-18s %8.4f fF" {*}$row]
@@ -100,6 +127,13 @@ if {[info exists argv0] && [file tail $argv0] eq "shift_coupling.tcl"} {
             puts [format "weak_worst_foreign_fF = %.4f (%s from %s)" [lindex $foreign 2] {*}[lrange $foreign 0 1]]
         } else {
             puts "weak_worst_foreign_fF = 0"
+        }
+        puts [format "good_worst_fF = %.4f (%s from %s)" [lindex $good 0 2] {*}[lrange [lindex $good 0] 0 1]]
+        set window [::licta::shift_coupling::worst_window $good]
+        if {[llength $window]} {
+            puts [format "good_worst_window_fF = %.4f (%s from %s)" [lindex $window 2] {*}[lrange $window 0 1]]
+        } else {
+            puts "good_worst_window_fF = 0"
         }
         if {[llength $trims]} {
             puts [format "trim_worst_fF = %.4f (%s, %s)" [lindex $trims 0 2] {*}[lrange [lindex $trims 0] 0 1]]

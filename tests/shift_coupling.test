@@ -13,7 +13,8 @@ proc rounded {rows} {
     lmap row $rows {lassign $row a b value; list $a $b [format %.3f $value]}
 }
 
-foreach {name file} {forward three_bits.spice reversed three_bits_reversed.spice} {
+foreach {name file} {forward three_bits.spice reversed three_bits_reversed.spice
+                     good good_latch.spice good_reversed good_latch_reversed.spice} {
     set caps($name) [::licta::shift_coupling::read_caps [file join $cases $file]]
 }
 
@@ -52,5 +53,23 @@ test shift_coupling-1.7 {a capacitor line without its value fails} -body {
 test shift_coupling-1.8 {a netlist without capacitors fails} -body {
     ::licta::shift_coupling::read_caps [file join $cases no_capacitor.spice]
 } -returnCodes error -match glob -result {*holds no capacitor}
+
+test shift_coupling-1.9 {good-latch rows largest first, pairs summed, supplies and other nets left out} -body {
+    list [rounded [::licta::shift_coupling::good $caps(good)]] \
+         [rounded [::licta::shift_coupling::good $caps(good_reversed)]]
+} -result [lrepeat 2 {{xshift_mg xshift_mgb 1.300} {xshift_mgb xshift_mg 1.300} {xshift_mg xshift_wb 0.300} {xshift_op5 tb5 0.280} {xshift_good xshift_rgb 0.190} {xshift_mg xshift_w 0.100} {xshift_hpg xshift_w 0.012}}]
+
+test shift_coupling-1.10 {the worst window row passes over a larger other aggressor and a smaller clock} -body {
+    list [rounded [list [::licta::shift_coupling::worst_window [::licta::shift_coupling::good $caps(good)]]]] \
+         [rounded [list [::licta::shift_coupling::worst_window [::licta::shift_coupling::good $caps(good_reversed)]]]]
+} -result {{{xshift_mg xshift_wb 0.300}} {{xshift_mg xshift_wb 0.300}}}
+
+test shift_coupling-1.11 {no window row gives an empty row} -body {
+    ::licta::shift_coupling::worst_window {{xshift_mg xshift_mgb 1.3} {xshift_op5 tb5 0.28}}
+} -result {}
+
+test shift_coupling-1.12 {no good-latch node in the slice netlist} -body {
+    ::licta::shift_coupling::good $caps(forward)
+} -result {}
 
 cleanupTests
