@@ -25,9 +25,11 @@ SHIELD_TOP = 16.2            # vss columns and lanes stop under the vdd rail
 # latch channel tracks on Metal2
 TRACK = {"d": 9.4, "m": 9.9, "mb": 10.4}
 
-# global band on Metal3 above the PMOS row: vss below it, and a second vss
-# track parting the window clocks from the buffered good nets
-BAND = {"vss": 13.88, "w": 14.3, "wb": 14.72, "shield": 15.14, "mgd": 15.56, "mgdb": 15.98}
+# global band on Metal3 above the PMOS row, vss below it and between every
+# pair of switching tracks, so no clock or good net runs beside another
+BAND = {"vss": 13.04, "w": 13.46, "clock": 13.88, "wb": 14.3, "shield": 14.72,
+        "mgd": 15.14, "split": 15.56, "mgdb": 15.98}
+SHIELDS = ("vss", "clock", "shield", "split")
 
 COLUMN  = 0.5                # vss column between slices
 PITCH   = 1.5                # latch column pitch
@@ -478,7 +480,7 @@ for cx in slice_x:
     m2(cx, 0, cx + COLUMN, SHIELD_TOP)
     for y in (3.5, 6.5, 8.0, 10.0, 12.0, 14.0):
         cell.box("Via1", cx + 0.155, y - 0.095, cx + 0.345, y + 0.095)
-    for net in ("vss", "shield"):
+    for net in SHIELDS:
         via2(cx + COLUMN / 2, BAND[net])
 
 # strap under the NMOS row, cut where vdd12 rises to the replica gate
@@ -492,8 +494,8 @@ m1(0.1, VDD12_BAR[0], core + 1.1, VDD12_BAR[1])
 via1(vdd12_x, sum(VDD12_BAR) / 2, along="x")
 cell.box("NWell", 0.0, LV_WELL[0], lv_end, LV_WELL[1])
 
-# band: vss below the global nets and between the clocks and the good nets
-for net in ("vss", "shield"):
+# band: vss below and between the global nets
+for net in SHIELDS:
     cell.box("Metal3", 0.2, BAND[net] - 0.1, WIDTH - 0.2, BAND[net] + 0.1)
 for net, xs in band_x.items():
     track(BAND[net], min(xs), max(xs), layer="Metal3")
