@@ -362,7 +362,7 @@ def bit_slice(x, k):
 
 
 # --------------------------------------------------------------------------
-# Detector slice: window, vdd12 replica and the good latch
+# Detector slice: window, vdd12 replica, good latch and its buffers
 # --------------------------------------------------------------------------
 def detector_slice(x):
     # window: w = NOR(en_b, started), wb
