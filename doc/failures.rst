@@ -410,3 +410,112 @@ change of the netlist or the solver.
 Fix: both configurations run with gmin at 1e-12 instead of 1e-13. The
 stopped deck then ran through, and so did the same deck at a reltol of
 5e-5, which was not kept.
+
+24 The replica detector read good at power-up with en tied high
+===============================================================
+
+Seen in the shift bench on the schematic and the extracted cell at tt: with
+en tied high from power-up and vdd12 at 0 V, the legs came up 1.06% off code
+0 (shift_late). en_b never rose during the vdd ramp, so the replica pair was
+never preset, and it settled with ry high and rx at 2.06 V. good read high,
+and the latch took the unpowered shifters' code.
+
+Cause: a cross-coupled pair that is not preset settles by its ramp, and the
+capture window closes early on a supply ramp (started rose at about 1.26 V
+of vdd), where both nodes of the pair simply follow vdd.
+
+Fix: a keeper Mrk (0.3/2 um, ry to vss, gate rx) and a weak pull-up Mru
+(0.3/10 um PMOS on rx, gate at vss), so rx reads bad at any vdd without
+vdd12. Mrn went from 1.0 to 0.6 um to keep the margins. A block run of
+licta_shift with the window closed at 1.26 V of vdd latched code 0 at tt,
+ss -40 C (3.0 and 3.6 V) and ff 125 C 3.0 V. Mru draws about 2.8 uA while
+good.
+
+25 A detector sample stopped at its flip
+========================================
+
+Seen in the detector bench at tt on the schematic: mismatch sample 9
+stopped with "Timestep too small" on vdd12 as the shifters flipped.
+
+Cause: the block deck fed vdd12 from an ideal source through 10 ohm and
+nothing else, so the flips of six pairs at once met a stiff node.
+
+Fix: 1 pF on vdd12 in the block deck, as the chip's vdd12 wiring has. The
+sample then ran through, and so did the same deck with rshunt or a 20 ns
+step, which were not kept.
+
+26 Behavioural pin sources doubled the shift bench's run time
+=============================================================
+
+Seen in the shift bench on the schematic at tt: the first 10 us took 38 s
+with each trim pin a B source (bit times vdd12), 20 s with a linear
+controlled source and 9 s with an inverter.
+
+Cause: each B source adds a nonlinear branch to the matrix, which slowed
+every step while nothing moved.
+
+Fix: each pin is driven by a thin-oxide inverter on vdd12 (1/0.13 and
+0.5/0.13 um), as the chip's 1.2 V logic drives it, so a high pin also
+follows vdd12 as it ramps or falls.
+
+27 Q1 stopped at large time steps after an enable edge
+======================================================
+
+Seen in the carry, trim, shift and enable benches on the extracted cell:
+with a largest step of 20 to 50 ns, Q1's VBIC instance stopped with
+"Timestep too small" 0.2 to 0.7 us after an enable edge (carry at tt and
+fast_hot, shift at tt, enable at fast_hot, -40 C, 3.6 V, three of eight trim
+points at tt).
+
+Cause: the same fragile path of the solver as in notes 6 and 23; the start
+of the core's current is where Q1 leaves cut-off.
+
+Fix: every bench with an enable edge runs at a largest step of 10 ns, and
+the disable bench, whose 50 ns stopped on vdd12 at fast_hot, 125 C, at
+40 ns. The step check (``make steps``) compares each against 2 ns.
+
+28 A wider input PMOS raised the thin-oxide overshoot
+=====================================================
+
+Seen in a block run of one bit slice at ff, 125 C, vdd12 1.32 V: with a pin
+edge of 0.2 ns, tkb rose to 1.452 V with Mlp 1 um wide, against 1.375 V at
+0.3 um.
+
+Cause: a fast input edge reaches the output through the inverter's own
+gate-drain capacitance before the NMOS turns on, and the wider PMOS doubled
+that capacitance. The neighbours' coupling that the wider device was meant
+to hold off is gone in the bit-slice drawing (0 fF between bits inside the
+leaf), and in the top cell's channel vss tracks now part the trim inputs.
+
+Fix: Mlp back at 0.3/0.5 um.
+
+29 Long output gates made their stack nodes worse
+=================================================
+
+Seen in the disable bench on the schematic at slow_cold, -40 C, 3.6 V: to
+slow the trim switch gates, whose fast fall pulls R1's segment nodes about
+0.5 V below vss at a capture (extracted), the NAND and NOR output devices
+were drawn 0.3 um wide and 2 to 4 um long. The stack nodes on0 to on4 then
+fell 0.71 V below vss and op5 rose 0.83 V above vdd.
+
+Cause: the long devices' gate capacitance couples their own series nodes to
+the gate edges.
+
+Fix: none kept. The output gates are back at 2/0.5 and 2/0.6 um, and the
+segment nodes' dip stays open (pending list).
+
+30 The good latch was coupled to the window by its track
+========================================================
+
+Seen in the disable bench on the extracted cell at slow_cold, -40 C, 3.6 V,
+scanning both enable edges: mg rose 0.36 V above vdd, op5 0.23 V, hpg
+0.18 V and wb 0.18 V.
+
+Cause: w, wb, mg and mgb ran side by side on Metal3 along the cell. mg is
+held only by a minimum keeper after the window closes, and took 19.9 fF
+from wb, whose rising edge closes the window.
+
+Fix: mg buffered by two inverters (mgd, mgdb) before the output gates, and
+the band drawn as vss, w, vss, wb, vss, mgd, vss, mgdb. mg then took
+0.18 fF from wb (``make shift-coupling``) and the shifter slice's worst node
+was good at 0.095 V.
