@@ -271,9 +271,9 @@ def bit_slice(x, k):
     gate = x + 0.96
     lv = x + 0.81
     mos(f"Mln{k}", LV_N, 0.3, 0.13, lv, LV_N_Y)
-    mos(f"Mlp{k}", LV_P, 1.0, 0.5, lv, LV_P_Y)
+    mos(f"Mlp{k}", LV_P, 0.3, 0.5, lv, LV_P_Y)
     strip(lv + 0.15, RAIL - 0.2, LV_N_Y)
-    strip(lv + 0.15, LV_P_Y + 1.0, VDD12_BAR[0] + 0.1)
+    strip(lv + 0.15, LV_P_Y + 0.3, VDD12_BAR[0] + 0.1)
     poly(lv, 3.15, lv + 0.47, 3.45)
     poly(lv + 0.34, 2.9, lv + 0.47, 3.7)
     contact(gate, LV_GATE_Y)
@@ -395,11 +395,13 @@ def detector_slice(x):
     # replica pair on the shifter's drawing, its ry keeper to the right
     core = x + 6.1
     keeper = core + 3.4
+    pull_up = core + 3.6
+    e = pull_up + 11.2
     mos("Mre", HV_N, 2.0, 0.6, core - 1.6, N_Y)
     strip(left(core - 1.6), STRAP[0], N_Y)
-    n_bridge(right(core - 1.6, 0.6), left(core + 0.22))
-    shifter_core(core, ("Mrn", 2.0, 0.7, 0.22, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
-                 ("Mra", 0.3, 2.0), ("Mrb", 0.3, 2.0), "rx", "ry", "ry", reach=6.99)
+    n_bridge(right(core - 1.6, 0.6), left(core + 0.32))
+    shifter_core(core, ("Mrn", 2.0, 0.6, 0.32, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
+                 ("Mra", 0.3, 2.0), ("Mrb", 0.3, 2.0), "rx", "ry", "ry", reach=e + 0.59 - core)
 
     # Mrk: drain up to ry, gate from rx below the ry run to the buffer
     mos("Mrk", HV_N, 0.3, 2.0, keeper, N_Y)
@@ -410,13 +412,25 @@ def detector_slice(x):
     lane(core + 3.15, 9.0, 9.75)
     track(9.0, core + 3.15, keeper + 1.35)
 
+    # Mru: rx's weak pull-up, one 10 um channel along the PMOS row, its
+    # gate up to the band's vss track because the ry run blocks Metal1 below
+    mos("Mru", HV_P, 0.3, 10.0, pull_up, P_Y)
+    strip(left(pull_up), P_Y, P_Y + 0.78)
+    m1(core + 3.0, P_Y + 0.46, left(pull_up) + 0.08, P_Y + 0.78)
+    strip(right(pull_up, 10.0), P_Y + 0.3, HEIGHT - RAIL + 0.2)
+    gate_x = pull_up + 8.0
+    poly(gate_x - 0.25, P_Y + 0.4, gate_x + 0.25, P_Y + 1.06)
+    contact(gate_x, P_Y + 0.9)
+    lane(gate_x, P_Y + 0.9, BAND["vss"])
+    via2(gate_x, BAND["vss"])
+
     # en_i from its port to the enable device
     poly(core - 1.26, N_Y + 2.0, core - 0.66, N_Y + 2.55)
     contact(core - 0.96, N_Y + 2.4)
     cell.stub("en_i", core - 0.96, N_Y + 2.4 - 0.145, HEIGHT)
 
     # vdd12 on the replica's gate, down to the bar
-    poly(core + 0.56, 6.04, core + 1.26, N_Y)
+    poly(core + 0.66, 6.04, core + 1.26, N_Y)
     contact(core + 0.96, 6.2, with_via=False)
     m1(core + 0.88, VDD12_BAR[1] - 0.05, core + 1.04, 6.1)
 
@@ -427,7 +441,7 @@ def detector_slice(x):
     poly(core + 2.15, 5.6, core + 2.75, N_Y)
 
     # buffers: rgb from ry, good from rgb
-    e, f = core + 6.4, core + 7.9
+    f = e + PITCH
     buffer(e, ("Min1", 0.3, 0.6, "vss", "rgb"), ("Mip1", 0.3, 0.5, "vdd", "rgb"))
     column(f, ("Min2", 0.5, 0.6, "vss", "good"), ("Mip2", 0.5, 0.5, "vdd", "good"))
     m1(right(e, 0.6) - 0.08, 10.04, f + 0.74, 10.36)
@@ -439,7 +453,7 @@ def detector_slice(x):
     m1(right(f, 0.5) - 0.08, P_Y - 0.3, right(f, 0.6) + 0.28, P_Y + 0.1)
 
     # good latch, the bit latch with good in; mg and mgb stay local
-    latch_x = core + 9.8
+    latch_x = e + 3.4
     n_bridge(right(f, 0.6), left(latch_x))
     mg_contact, mgb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
     track(TRACK["m"], left(latch_x), mg_contact)
