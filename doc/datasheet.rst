@@ -238,9 +238,16 @@ ready follows a falling supply only as fast as pg can follow it. In the ramp
 bench's dip at fast_hot (``signoff sim signoff/licta.toml ramp --corner
 fast_hot --at tramp=10u --at tedge=...``), ready fell 82 ns before the first
 leg left its 5% band with 1 us edges (2.3 mV/ns), but 20 ns after it with
-300 ns edges (7.7 mV/ns) and 31 ns after it with 100 ns edges (23 mV/ns). ready
-is therefore valid for supply falls up to about 2 mV/ns. On every rise, and
-after every dip, ready came back only after the legs.
+300 ns edges (7.7 mV/ns). On a fall of 23 mV/ns ready stays high 40 to 55 ns
+while the legs are 9 to 15% low ("Licta design review", round 4, smaller
+findings, on the extracted cell). ready is therefore valid for supply falls
+up to about 2 mV/ns. On every rise, and after every dip, ready came back
+only after the legs.
+
+About 210 ns after en rises, just before the kick is released, the legs
+overshoot their final value by 10 to 21% at every corner (same review
+section). ready is low then and rises only after the legs have settled, so a
+monitor that waits for ready never sees the overshoot.
 
 The figure below shows one enable cycle at tt, 3.3 V and 27 C (``make
 plots``, enable bench). On the disable edge ready falls first. The clamps

@@ -37,7 +37,7 @@ top cell licta.
 | Cell | Function |
 |---|---|
 | licta_core | Q1, the N1/N2 and P1/P2 pairs and R1 with six trim segments and their switches; 10 uA in each arm at code 0 |
-| licta_shift | six level shifters from vdd12, a vdd12-good detector and a latch that takes the code from the enable edge to the kick's release |
+| licta_shift | six level shifters from vdd12 in bit slices, a replica of one shifter pair that says vdd12 is good, and latches that take the code and good from the enable edge to the kick's release; code 0 is selected after the latches |
 | licta_startup | kick into ng until a pg copy charges Ck; gives started |
 | licta_pdn | enable inverters, the RC clamp delay, pg and ng clamps |
 | licta_mirror | four cascoded legs, each two of P2's units, the quarter-current replica bias pc, holds on the leg nodes |
@@ -145,14 +145,18 @@ targets.
 | `make plots` | the datasheet's curves from the drift, enable and distribution tables, and the layout picture |
 | `make lef`, `make model` | the LEF abstract and the compiled Verilog-A model, also built by `make test` |
 | `make antenna` | the kit's antenna deck on the top cell, one thread, and its count (signoff does not check antennas) |
+| `make steps` | each row's binding point run again with every largest time step at 2 ns, and the judged figures compared by unit |
+| `make shift-coupling` | the extracted coupling into licta_shift's weakly held nodes, the good latch and between the trim inputs |
 
 One bench at one corner runs as `signoff sim signoff/licta.toml BENCH --corner tt`.
 The plain decks in benches/ are bias, drift, enable, ramp, compliance, off
-and ripple. loop, mismatch, operating, coupling, disable, trim and shift are
-command benches beside them that read the flat extracted licta, because they
-reach inner nodes or devices (the core loop, the ammeter at R1, the leg
-mirror's vdsat and the comparator sink, the coupling capacitors, every inner
-node on the disable edge) or run blocks of the schematic beside it. tcl/
+and ripple. loop, mismatch, operating, coupling, disable, trim, carry, shift
+and detector are command benches beside them that read the flat extracted
+licta, because they reach inner nodes or devices (the core loop, the ammeter
+at R1, the leg mirror's vdsat and the comparator sink, the coupling
+capacitors, every transistor node on both enable edges, the shifter and
+replica nodes) or run blocks of the schematic beside it (the R1 string for
+the trim's ladder, licta_shift for the detector's mismatch samples). tcl/
 holds the procedures that they share. The model bench, model/characterise.tcl, is a
 command bench too, because it runs blocks of the schematic beside the
 extracted circuit and the compiled model. The Tcl scripts that form figures from the benches'
