@@ -13,7 +13,7 @@ XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xsch
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna clean
+.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna steps clean
 
 all: netlist layout pex lef model bias
 
@@ -162,6 +162,14 @@ build/distribution/summary.txt: build/pex/licta.spice build/distribution/statist
 	tclsh tcl/distribution.tcl -samples 300 -out build/distribution $(if $(JOBS),-jobs $(JOBS))
 
 build/distribution/histogram.txt: build/distribution/summary.txt
+
+# each bench at the binding point of its rows, as committed and with every
+# largest step at 2 ns (design review round 4, E1 and F1); BENCHES=NAME ...
+# checks some, JOBS sets the runs at a time (default 2)
+steps: netlist pex model
+	@mkdir -p build/steps
+	set -o pipefail; tclsh tcl/steps.tcl $(CONFIG) benches/steps.txt build/steps $(if $(JOBS),-jobs $(JOBS)) $(BENCHES) \
+		| tee build/steps/result.txt
 
 clean:
 	rm -rf build

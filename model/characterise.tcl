@@ -91,31 +91,37 @@ proc ::licta::model::interpolate {xs ys x} {
 proc ::licta::model::mirror_points {circuits core} {
     set p2 [named_device $circuits licta_core XP2 {pg vdd} licta_p2]
     set mirror [::licta::netlist::text [::licta::netlist::subckt $circuits licta_mirror] licta_mirror]
+    set vdd [::licta::command::setting SIGNOFF_VDD]
 
-    set points {}
+    set lines [list $p2 $mirror \
+        "Vdd vdd 0 {vdd}" \
+        "Iref pg 0 dc 10u" \
+        "Xp2 pg vdd licta_p2" \
+        "Xmirror vdd 0 pg 0 vdd pc iout0 iout1 iout2 iout3 licta_mirror" \
+        "Vhold iout0 0 0" \
+        "Xload1 iout1 0 leg_load" "Xload2 iout2 0 leg_load" "Xload3 iout3 0 leg_load" \
+        ".control"]
     foreach point $core {
-        set temp [dict get $point temp]
-        set name mirror_[slug $temp]
-        set body [join [list $p2 $mirror \
-            "Vdd vdd 0 {vdd}" \
-            "Iref pg 0 dc [dict get $point current]" \
-            "Xp2 pg vdd licta_p2" \
-            "Xmirror vdd 0 pg 0 vdd pc iout0 iout1 iout2 iout3 licta_mirror" \
-            "Vhold iout0 0 0" \
-            "Xload1 iout1 0 leg_load" "Xload2 iout2 0 leg_load" "Xload3 iout3 0 leg_load" \
-            ".control" "option temp=$temp" "op" \
+        set name mirror_[slug [dict get $point temp]]
+        lappend lines "option temp=[dict get $point temp]" \
+            "alter @iref\[dc\] = [dict get $point current]" "op" \
             "let legs = (i(v.xload1.vsense) + i(v.xload2.vsense) + i(v.xload3.vsense)) / 3" \
             "echo \"legs \$&legs\" > $name.txt" \
             "let held = i(vhold)" \
             "echo \"held \$&held\" >> $name.txt" \
-            "dc Vhold 0 [::licta::command::setting SIGNOFF_VDD] 0.01" \
-            "let headroom = v(vdd) - v(iout0)" \
+            "dc Vhold 0 $vdd 0.01" \
             "let leg = i(vhold)" \
             "wrdata ${name}_knee.txt leg" \
-            ".endc"] \n]
-        ::licta::command::simulate $name [::licta::command::deck "Licta output mirror alone" "" $body]
+            "destroy all"
+    }
+    lappend lines ".endc"
+    ::licta::command::simulate mirror [::licta::command::deck "Licta output mirror alone" "" [join $lines \n]]
 
-        set dir [::licta::command::setting SIGNOFF_DIR]
+    set dir [::licta::command::setting SIGNOFF_DIR]
+    set points {}
+    foreach point $core {
+        set temp [dict get $point temp]
+        set name mirror_[slug $temp]
         set pairs [::licta::figures::read_pairs [file join $dir $name.txt]]
         ::licta::figures::require $pairs {legs held}
         set ratio [expr {[dict get $pairs legs] / [dict get $point current]}]
@@ -123,7 +129,7 @@ proc ::licta::model::mirror_points {circuits core} {
         # headroom at which the held leg falls to half of its value at vss
         set sweep [::licta::wave::read_table [file join $dir ${name}_knee.txt] {leg}]
         set headroom {}
-        foreach v [dict get $sweep time] { lappend headroom [expr {[::licta::command::setting SIGNOFF_VDD] - $v}] }
+        foreach v [dict get $sweep time] { lappend headroom [expr {$vdd - $v}] }
         set half [expr {[dict get $pairs held] / 2.0}]
         set knee [::licta::fit::root [lreverse $headroom] [lreverse [dict get $sweep leg]] $half]
         lappend points [dict create temp $temp ratio $ratio knee [expr {$knee / (0.5 * log(3.0))}]]
@@ -135,15 +141,20 @@ proc ::licta::model::mirror_points {circuits core} {
 # Enable cycles of a netlist
 # --------------------------------------------------------------------------
 
-# one enable cycle: settle, ready, final legs, supply on, and off from 24 us
-# after the disable edge as in the off bench, because the supply current
-# still falls slowly tens of microseconds after the edge
-proc ::licta::model::cycle {name circuit instance {temp ""}} {
+# enable cycles at each of temps in one deck ("" keeps the run's own): settle,
+# ready, final legs, supply on, and off from 24 us after the disable edge as
+# in the off bench, because the supply current still falls slowly tens of
+# microseconds after the edge
+proc ::licta::model::cycles {name circuit instance temps} {
     variable legs
     set control {}
-    if {$temp ne ""} { lappend control "option temp=$temp" }
-    lappend control "tran 2n 40u" "let supply = -i(vdd)" \
-        "wrdata $name.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) supply"
+    foreach temp $temps {
+        set table [expr {$temp eq "" ? $name : "${name}_[slug $temp]"}]
+        if {$temp ne ""} { lappend control "option temp=$temp" }
+        lappend control "tran 2n 40u 0 100n" "let supply = -i(vdd)" \
+            "wrdata $table.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) supply" \
+            "destroy all"
+    }
     set body [join [list \
         "Vdd     vdd   0 {vdd}" \
         "Vdd12   supply12 0 {vdd12}" \
@@ -153,20 +164,25 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
         $instance \
         ".include [file join $::licta::model::root benches loads.spice]" \
         ".control" {*}$control ".endc"] \n]
-    set table [::licta::wave::read_table [::licta::command::simulate $name \
-        [::licta::command::deck "Licta enable cycle" $circuit $body]] \
-        [concat drive ready $legs supply]]
+    ::licta::command::simulate $name [::licta::command::deck "Licta enable cycles" $circuit $body]
 
-    set figures [::licta::wave::ready_figures $table $legs]
-    set time [dict get $table time]
-    set sum 0.0
-    foreach leg $legs {
-        set sum [expr {$sum + [::licta::wave::mean $time [dict get $table $leg] 5.4e-6 5.9e-6]}]
+    set dir [::licta::command::setting SIGNOFF_DIR]
+    set found [dict create]
+    foreach temp $temps {
+        set path [file join $dir [expr {$temp eq "" ? $name : "${name}_[slug $temp]"}].txt]
+        set table [::licta::wave::read_table $path [concat drive ready $legs supply]]
+        set figures [::licta::wave::ready_figures $table $legs]
+        set time [dict get $table time]
+        set sum 0.0
+        foreach leg $legs {
+            set sum [expr {$sum + [::licta::wave::mean $time [dict get $table $leg] 5.4e-6 5.9e-6]}]
+        }
+        dict set figures leg [expr {$sum / [llength $legs]}]
+        dict set figures supply_on [::licta::wave::mean $time [dict get $table supply] 5.4e-6 5.9e-6]
+        dict set figures supply_off [::licta::wave::mean $time [dict get $table supply] 30e-6 40e-6]
+        dict set found $temp $figures
     }
-    dict set figures leg [expr {$sum / [llength $legs]}]
-    dict set figures supply_on [::licta::wave::mean $time [dict get $table supply] 5.4e-6 5.9e-6]
-    dict set figures supply_off [::licta::wave::mean $time [dict get $table supply] 30e-6 40e-6]
-    return $figures
+    return $found
 }
 
 # --------------------------------------------------------------------------
@@ -180,10 +196,7 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
 
     set core [::licta::model::core_points $circuits]
     set mirror [::licta::model::mirror_points $circuits $core]
-    set cycles [dict create]
-    foreach temp $::licta::model::cycle_temps {
-        dict set cycles $temp [::licta::model::cycle circuit_[::licta::model::slug $temp] $flat $dut $temp]
-    }
+    set cycles [::licta::model::cycles fits $flat $dut $::licta::model::cycle_temps]
     lassign [::licta::fit::parameters $core $mirror $cycles $::licta::model::tref] parameters residuals
 
     # the judged point: the row's temperature, the corner's supply
@@ -191,9 +204,9 @@ proc ::licta::model::cycle {name circuit instance {temp ""}} {
     if {![file readable $osdi]} {
         error "compiled model $osdi is missing (make model)"
     }
-    set circuit [::licta::model::cycle circuit $flat $dut]
-    set model [::licta::model::cycle model [::licta::fit::card $parameters] \
-        "Ndut vdd 0 en ready iout0 iout1 iout2 iout3 licta_card"]
+    set circuit [dict get [::licta::model::cycles circuit $flat $dut {""}] {}]
+    set model [dict get [::licta::model::cycles model [::licta::fit::card $parameters] \
+        "Ndut vdd 0 en ready iout0 iout1 iout2 iout3 licta_card" {""}] {}]
 
     set error_pct [expr {100 * ([dict get $model leg] / [dict get $circuit leg] - 1)}]
     puts [format "model_error_pct = %.6g" [expr {abs($error_pct)}]]

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [info script]] steps.tcl]
 
 namespace eval ::licta::command {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -53,13 +54,22 @@ proc ::licta::command::enabled_licta {} {
         ".include [file join $root benches loads.spice]"] \n]
 }
 
+# the step check's 2 ns runs set LICTA_LARGEST_STEP; judged runs leave it unset
+proc ::licta::command::forced_steps {text} {
+    set step [optional LICTA_LARGEST_STEP]
+    if {$step eq ""} {
+        return $text
+    }
+    return [::licta::steps::force $text $step]
+}
+
 # runs ngspice in SIGNOFF_DIR; any error line in its log fails the bench
 proc ::licta::command::simulate {name text} {
     set dir [setting SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
     set fh [open $deck w]
-    puts $fh $text
+    puts $fh [forced_steps $text]
     close $fh
     set here [pwd]
     cd $dir

@@ -1,0 +1,4 @@
+* deck whose transient steps at its print step
+.control
+tran 2n 40u
+.endc
