@@ -110,26 +110,33 @@ proc ::licta::steps::judge {figure committed forced} {
 }
 
 # --------------------------------------------------------------------------
-# Figures of one run
+# Figures of a signoff sim
 # --------------------------------------------------------------------------
 
-# the wanted figures printed as "name = value" in a run's logs; a name
-# printed with a value that is not a number, or twice with two values, fails
-proc ::licta::steps::figures {paths names} {
+# the wanted figures of each run, by its point, from the lines in which
+# signoff sim prints what it took from a bench ("bias tt temp=-40: a=1, b=2");
+# a field that is not a name and a number, or a figure given twice, fails
+proc ::licta::steps::figures {path bench names} {
     set found [dict create]
-    foreach path $paths {
-        if {![file readable $path]} { continue }
-        foreach line [split [::licta::table::slurp $path log] \n] {
-            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} { continue }
-            if {$name ni $names} { continue }
-            if {![::licta::table::is_number $value]} {
-                error "$path: '[string trim $line]' gives no number for $name"
-            }
-            if {[dict exists $found $name] && [dict get $found $name] != $value} {
-                error "$path: $name printed as [dict get $found $name] and as $value"
-            }
-            dict set found $name $value
+    foreach line [split [::licta::table::slurp $path "signoff sim output"] \n] {
+        if {![regexp "^[string map {. \\.} $bench] (\[^:\]+): (.*)$" $line -> where fields]} { continue }
+        if {[dict exists $found $where]} {
+            error "$path: run $where printed twice"
         }
+        set run [dict create]
+        foreach field [split $fields ,] {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $field -> name value] ||
+                    ![::licta::table::is_number $value]} {
+                error "$path: '[string trim $field]' in run $where is not a figure and a number"
+            }
+            if {[dict exists $run $name]} {
+                error "$path: $name given twice in run $where"
+            }
+            if {$name in $names} {
+                dict set run $name $value
+            }
+        }
+        dict set found $where $run
     }
     return $found
 }
@@ -224,16 +231,6 @@ proc ::licta::steps::drain {channel log} {
     }
 }
 
-# figures of every run folder of a point, by folder name
-proc ::licta::steps::collect {out point} {
-    set found [dict create]
-    foreach folder [lsort [glob -nocomplain -type d [file join $out spec [dict get $point bench] *]]] {
-        dict set found [file tail $folder] [figures \
-            [list [file join $folder run.log] [file join $folder post.log]] [dict get $point figures]]
-    }
-    return $found
-}
-
 proc ::licta::steps::seconds {path} {
     if {[catch {lassign [::licta::table::slurp $path timing] user system}] ||
             ![::licta::table::is_number $user] || ![::licta::table::is_number $system]} {
@@ -280,23 +277,22 @@ proc ::licta::steps::main {arguments} {
     set misses 0
     foreach point $points {
         set name [format "line%03d_%s" [dict get $point line] [dict get $point bench]]
-        set committed [collect [file join $out committed $name] $point]
-        set stepped [collect [file join $out forced $name] $point]
+        set committed [figures [file join $out committed $name].log [dict get $point bench] [dict get $point figures]]
+        set stepped [figures [file join $out forced $name].log [dict get $point bench] [dict get $point figures]]
         set where [join [concat [dict get $point corner] [lmap {key value} [dict get $point settings] {string cat $key=$value}]]]
         lappend times [list [dict get $point bench] $where \
             [seconds [file join $out committed $name].time] [seconds [file join $out forced $name].time]]
-        set folders [lsort -unique [concat [dict keys $committed] [dict keys $stepped]]]
-        if {![llength $folders]} {
-            set folders [list {}]
+        set runs [lsort -unique [concat [dict keys $committed] [dict keys $stepped]]]
+        if {![llength $runs]} {
+            set runs [list $where]
         }
-        foreach folder $folders {
-            set label [expr {[llength $folders] > 1 ? "$where ($folder)" : $where}]
+        foreach run $runs {
             foreach figure [dict get $point figures] {
-                set a [expr {[dict exists $committed $folder $figure] ? [dict get $committed $folder $figure] : "-"}]
-                set b [expr {[dict exists $stepped $folder $figure] ? [dict get $stepped $folder $figure] : "-"}]
+                set a [expr {[dict exists $committed $run $figure] ? [dict get $committed $run $figure] : "-"}]
+                set b [expr {[dict exists $stepped $run $figure] ? [dict get $stepped $run $figure] : "-"}]
                 lassign [judge $figure $a $b] difference tolerance verdict
                 if {$verdict ne "ok"} { incr misses }
-                lappend rows [list [dict get $point bench] $label $figure $a $b $difference $tolerance $verdict]
+                lappend rows [list [dict get $point bench] $run $figure $a $b $difference $tolerance $verdict]
             }
         }
     }

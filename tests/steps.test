@@ -14,8 +14,8 @@ set names {ileg_ua ileg_lo_ua drift_pct ripple_shift_pct settle_us ready_us read
            trim_dnl_high_lsb idd_off_na}
 
 proc verdicts {names} {
-    set committed [::licta::steps::figures [list [file join $::cases committed.log]] $names]
-    set forced [::licta::steps::figures [list [file join $::cases forced.log]] $names]
+    set committed [dict get [::licta::steps::figures [file join $::cases committed.log] case $names] "tt temp=125"]
+    set forced [dict get [::licta::steps::figures [file join $::cases forced.log] case $names] "tt temp=125"]
     set out {}
     foreach name $names {
         set a [expr {[dict exists $committed $name] ? [dict get $committed $name] : "-"}]
@@ -70,9 +70,10 @@ test steps-1.9 {a figure with no known unit fails} -body {
 # Figures from the logs
 # --------------------------------------------------------------------------
 
-test steps-2.1 {ngspice's measure lines and post lines are both read} -body {
-    ::licta::steps::figures [list [file join $cases committed.log]] {idd_off_na ileg_ua}
-} -result {ileg_ua 10 idd_off_na 5.689360e+00}
+test steps-2.1 {only the bench's own lines are read, each run by its point} -body {
+    list [::licta::steps::figures [file join $cases committed.log] case {idd_off_na ileg_ua}] \
+         [::licta::steps::figures [file join $cases samples.log] case {leg_delta_pct}]
+} -result {{{tt temp=125} {ileg_ua 10 idd_off_na 5.6894}} {{tt sample=1} {leg_delta_pct 0.41} {tt sample=2} {leg_delta_pct -0.27}}}
 
 test steps-2.2 {a figure missing on the forced side is MISSING} -body {
     verdicts {idd_off_na}
@@ -83,12 +84,16 @@ test steps-2.3 {a figure missing on the committed side is MISSING} -body {
 } -result MISSING
 
 test steps-2.4 {a garbled value fails} -body {
-    ::licta::steps::figures [list [file join $cases garbled.log]] {ileg_ua settle_us}
-} -returnCodes error -match glob -result {*garbled.log: 'settle_us = 0.4o5' gives no number for settle_us}
+    ::licta::steps::figures [file join $cases garbled.log] case {ileg_ua settle_us}
+} -returnCodes error -match glob -result {*garbled.log: 'settle_us=0.4o5' in run tt is not a figure and a number}
 
-test steps-2.5 {a figure printed twice with two values fails} -body {
-    ::licta::steps::figures [list [file join $cases twice.log]] {ileg_ua}
-} -returnCodes error -match glob -result {*twice.log: ileg_ua printed as 10.0661 and as 10.0663}
+test steps-2.5 {a figure given twice in one run fails} -body {
+    ::licta::steps::figures [file join $cases twice.log] case {ileg_ua}
+} -returnCodes error -match glob -result {*twice.log: ileg_ua given twice in run tt}
+
+test steps-2.6 {a missing output fails} -body {
+    ::licta::steps::figures [file join $cases absent.log] case {ileg_ua}
+} -returnCodes error -match glob -result {signoff sim output */absent.log is missing}
 
 # --------------------------------------------------------------------------
 # Points table
