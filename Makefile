@@ -165,10 +165,12 @@ build/distribution/histogram.txt: build/distribution/summary.txt
 
 # each bench at the binding point of its rows, as committed and with every
 # largest step at 2 ns (design review round 4, E1 and F1); BENCHES=NAME ...
-# checks some, JOBS sets the runs at a time (default 2)
+# checks some, JOBS sets the runs at a time (default 2), REPORT=1 tables the
+# runs already made
 steps: netlist pex model
 	@mkdir -p build/steps
-	set -o pipefail; tclsh tcl/steps.tcl $(CONFIG) benches/steps.txt build/steps $(if $(JOBS),-jobs $(JOBS)) $(BENCHES) \
+	set -o pipefail; tclsh tcl/steps.tcl $(CONFIG) benches/steps.txt build/steps \
+		$(if $(JOBS),-jobs $(JOBS)) $(if $(REPORT),-report) $(BENCHES) \
 		| tee build/steps/result.txt
 
 clean:

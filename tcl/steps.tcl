@@ -243,14 +243,22 @@ proc ::licta::steps::main {arguments} {
     variable root
     variable forced
     if {[llength $arguments] < 3} {
-        error "usage: steps.tcl CONFIG TABLE OUT \[-jobs N\] \[BENCH ...\]"
+        error "usage: steps.tcl CONFIG TABLE OUT \[-jobs N\] \[-report\] \[BENCH ...\]"
     }
     set arguments [lassign $arguments config table out]
     set width 2
-    if {[lindex $arguments 0] eq "-jobs"} {
-        set arguments [lassign $arguments - width]
-        if {![string is integer -strict $width] || $width < 1} {
-            error "-jobs takes a count of runs, not '$width'"
+    set simulate 1
+    while {[string index [lindex $arguments 0] 0] eq "-"} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -jobs {
+                set arguments [lassign $arguments width]
+                if {![string is integer -strict $width] || $width < 1} {
+                    error "-jobs takes a count of runs, not '$width'"
+                }
+            }
+            -report { set simulate 0 }
+            default { error "unknown option $option" }
         }
     }
     set points [read_points $table]
@@ -261,16 +269,20 @@ proc ::licta::steps::main {arguments} {
         }
         set points $chosen
     }
-    file mkdir $out
-    set forced_config [force_config $config [file join $out forced] $forced]
-
-    set jobs {}
-    foreach point $points {
-        set name [format "line%03d_%s" [dict get $point line] [dict get $point bench]]
-        lappend jobs [list [file join $out committed $name] [arguments $config $point [file join $out committed $name]]]
-        lappend jobs [list [file join $out forced $name] [arguments $forced_config $point [file join $out forced $name]]]
+    # -report tables the runs already in OUT, for a check run in parts
+    if {$simulate} {
+        file mkdir $out
+        set forced_config [force_config $config [file join $out forced] $forced]
+        set jobs {}
+        foreach point $points {
+            set name [format "line%03d_%s" [dict get $point line] [dict get $point bench]]
+            foreach side {committed forced} side_config [list $config $forced_config] {
+                set folder [file join $out $side $name]
+                lappend jobs [list $folder [arguments $side_config $point $folder]]
+            }
+        }
+        run_all $jobs $width
     }
-    run_all $jobs $width
 
     set rows [list [list bench point figure committed "$forced step" difference tolerance verdict]]
     set times [list [list bench point "committed s" "$forced step s"]]
