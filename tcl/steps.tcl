@@ -115,7 +115,7 @@ proc ::licta::steps::judge {figure committed forced} {
 
 # the wanted figures of each run, by its point, from the lines in which
 # signoff sim prints what it took from a bench ("bias tt temp=-40: a=1, b=2");
-# a field that is not a name and a number, or a figure given twice, fails
+# a garbled field, or a wanted figure given twice or as a range, fails
 proc ::licta::steps::figures {path bench names} {
     set found [dict create]
     foreach line [split [::licta::table::slurp $path "signoff sim output"] \n] {
@@ -125,16 +125,17 @@ proc ::licta::steps::figures {path bench names} {
         }
         set run [dict create]
         foreach field [split $fields ,] {
-            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $field -> name value] ||
-                    ![::licta::table::is_number $value]} {
-                error "$path: '[string trim $field]' in run $where is not a figure and a number"
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $field -> name value]} {
+                error "$path: '[string trim $field]' in run $where is not a figure"
+            }
+            if {$name ni $names} { continue }
+            if {![::licta::table::is_number $value]} {
+                error "$path: $name in run $where is '$value', not one number"
             }
             if {[dict exists $run $name]} {
                 error "$path: $name given twice in run $where"
             }
-            if {$name in $names} {
-                dict set run $name $value
-            }
+            dict set run $name $value
         }
         dict set found $where $run
     }
@@ -231,8 +232,9 @@ proc ::licta::steps::drain {channel log} {
     }
 }
 
+# user plus system time of a run; time's last line, after any exit note
 proc ::licta::steps::seconds {path} {
-    if {[catch {lassign [::licta::table::slurp $path timing] user system}] ||
+    if {[catch {lassign [lindex [split [string trim [::licta::table::slurp $path timing]] \n] end] user system}] ||
             ![::licta::table::is_number $user] || ![::licta::table::is_number $system]} {
         return -
     }
@@ -287,10 +289,15 @@ proc ::licta::steps::main {arguments} {
     set rows [list [list bench point figure committed "$forced step" difference tolerance verdict]]
     set times [list [list bench point "committed s" "$forced step s"]]
     set misses 0
+    set problems {}
     foreach point $points {
         set name [format "line%03d_%s" [dict get $point line] [dict get $point bench]]
-        set committed [figures [file join $out committed $name].log [dict get $point bench] [dict get $point figures]]
-        set stepped [figures [file join $out forced $name].log [dict get $point bench] [dict get $point figures]]
+        foreach side {committed stepped} folder {committed forced} {
+            if {[catch {figures [file join $out $folder $name].log [dict get $point bench] [dict get $point figures]} $side]} {
+                lappend problems [set $side]
+                set $side {}
+            }
+        }
         set where [join [concat [dict get $point corner] [lmap {key value} [dict get $point settings] {string cat $key=$value}]]]
         lappend times [list [dict get $point bench] $where \
             [seconds [file join $out committed $name].time] [seconds [file join $out forced $name].time]]
@@ -312,6 +319,7 @@ proc ::licta::steps::main {arguments} {
     puts ""
     puts [columns $times]
     puts ""
+    foreach problem $problems { puts "steps: $problem" }
     puts [expr {$misses ? "steps: $misses figures missed or missing" : "steps: every figure within its tolerance"}]
     return [expr {$misses > 0}]
 }

@@ -85,13 +85,20 @@ test steps-2.3 {a figure missing on the committed side is MISSING} -body {
 
 test steps-2.4 {a garbled value fails} -body {
     ::licta::steps::figures [file join $cases garbled.log] case {ileg_ua settle_us}
-} -returnCodes error -match glob -result {*garbled.log: 'settle_us=0.4o5' in run tt is not a figure and a number}
+} -returnCodes error -match glob -result {*garbled.log: settle_us in run tt is '0.4o5', not one number}
 
 test steps-2.5 {a figure given twice in one run fails} -body {
     ::licta::steps::figures [file join $cases twice.log] case {ileg_ua}
 } -returnCodes error -match glob -result {*twice.log: ileg_ua given twice in run tt}
 
-test steps-2.6 {a missing output fails} -body {
+test steps-2.6 {a field without a value fails; a range fails only where it is wanted} -body {
+    list [catch {::licta::steps::figures [file join $cases garbled.log] case {drift_pct}} message] \
+         [regsub {^.*/} $message {}] \
+         [catch {::licta::steps::figures [file join $cases garbled.log] case {leg0}} message] \
+         [regsub {^.*/} $message {}]
+} -result {1 {garbled.log: 'leg1' in run tt drift is not a figure} 1 {garbled.log: leg0 in run tt drift is '9.8903e-06..1.0082e-05', not one number}}
+
+test steps-2.7 {a missing output fails} -body {
     ::licta::steps::figures [file join $cases absent.log] case {ileg_ua}
 } -returnCodes error -match glob -result {signoff sim output */absent.log is missing}
 
