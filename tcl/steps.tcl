@@ -118,26 +118,36 @@ proc ::licta::steps::judge {figure committed forced} {
 # a garbled field, or a wanted figure given twice or as a range, fails
 proc ::licta::steps::figures {path bench names} {
     set found [dict create]
+    set seen {}
     foreach line [split [::licta::table::slurp $path "signoff sim output"] \n] {
         if {![regexp "^[string map {. \\.} $bench] (\[^:\]+): (.*)$" $line -> where fields]} { continue }
-        if {[dict exists $found $where]} {
+        if {$where in $seen} {
             error "$path: run $where printed twice"
         }
-        set run [dict create]
+        lappend seen $where
         foreach field [split $fields ,] {
-            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(\S+)\s*$} $field -> name value]} {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)=(.+?)\s*$} $field -> name value]} {
                 error "$path: '[string trim $field]' in run $where is not a figure"
             }
             if {$name ni $names} { continue }
-            if {![::licta::table::is_number $value]} {
-                error "$path: $name in run $where is '$value', not one number"
-            }
-            if {[dict exists $run $name]} {
+            if {[dict exists $found $where $name]} {
                 error "$path: $name given twice in run $where"
             }
-            dict set run $name $value
+
+            # the samples' summary counts as three runs: least, greatest, sigma
+            if {[::licta::table::is_number $value]} {
+                dict set found $where $name $value
+            } elseif {[string match "* mismatch" $where]
+                      && [regexp {^(\S+?)\.\.(\S+)\(sigma (\S+)\)$} $value -> least greatest sigma]
+                      && [::licta::table::is_number $least] && [::licta::table::is_number $greatest]
+                      && [::licta::table::is_number $sigma]} {
+                dict set found "$where least" $name $least
+                dict set found "$where greatest" $name $greatest
+                dict set found "$where sigma" $name $sigma
+            } else {
+                error "$path: $name in run $where is '$value', not one number"
+            }
         }
-        dict set found $where $run
     }
     return $found
 }

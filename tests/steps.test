@@ -14,12 +14,13 @@ set names {ileg_ua ileg_lo_ua drift_pct ripple_shift_pct settle_us ready_us read
            trim_dnl_high_lsb idd_off_na}
 
 proc verdicts {names} {
-    set committed [dict get [::licta::steps::figures [file join $::cases committed.log] case $names] "tt temp=125"]
-    set forced [dict get [::licta::steps::figures [file join $::cases forced.log] case $names] "tt temp=125"]
+    set committed [::licta::steps::figures [file join $::cases committed.log] case $names]
+    set forced [::licta::steps::figures [file join $::cases forced.log] case $names]
+    set run "tt temp=125"
     set out {}
     foreach name $names {
-        set a [expr {[dict exists $committed $name] ? [dict get $committed $name] : "-"}]
-        set b [expr {[dict exists $forced $name] ? [dict get $forced $name] : "-"}]
+        set a [expr {[dict exists $committed $run $name] ? [dict get $committed $run $name] : "-"}]
+        set b [expr {[dict exists $forced $run $name] ? [dict get $forced $run $name] : "-"}]
         lappend out $name [lindex [::licta::steps::judge $name $a $b] 2]
     }
     return $out
@@ -70,10 +71,10 @@ test steps-1.9 {a figure with no known unit fails} -body {
 # Figures from the logs
 # --------------------------------------------------------------------------
 
-test steps-2.1 {only the bench's own lines are read, each run by its point} -body {
+test steps-2.1 {only the bench's own lines are read, each run by its point, a samples' summary as three} -body {
     list [::licta::steps::figures [file join $cases committed.log] case {idd_off_na ileg_ua}] \
          [::licta::steps::figures [file join $cases samples.log] case {leg_delta_pct}]
-} -result {{{tt temp=125} {ileg_ua 10 idd_off_na 5.6894}} {{tt sample=1} {leg_delta_pct 0.41} {tt sample=2} {leg_delta_pct -0.27}}}
+} -result {{{tt temp=125} {ileg_ua 10 idd_off_na 5.6894}} {{tt sample=1} {leg_delta_pct 0.41} {tt sample=2} {leg_delta_pct -0.27} {tt mismatch least} {leg_delta_pct -0.978} {tt mismatch greatest} {leg_delta_pct -0.6479} {tt mismatch sigma} {leg_delta_pct 0.233}}}
 
 test steps-2.2 {a figure missing on the forced side is MISSING} -body {
     verdicts {idd_off_na}
