@@ -4,7 +4,9 @@
 
 # Every parameter comes from block runs at -25, 0, 50 and 100 C or from
 # enable cycles of the whole circuit at 0 and 100 C, never at the row's own
-# temperature, where the model is judged against the extracted circuit.
+# temperature, where the model is judged against the extracted circuit. The
+# temperatures of Q1 with R1, of the mirror and of the two fitting cycles run
+# in one deck each.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl command.tcl]
@@ -145,13 +147,13 @@ proc ::licta::model::mirror_points {circuits core} {
 # ready, final legs, supply on, and off from 24 us after the disable edge as
 # in the off bench, because the supply current still falls slowly tens of
 # microseconds after the edge
-proc ::licta::model::cycles {name circuit instance temps} {
+proc ::licta::model::cycles {name circuit instance temps step} {
     variable legs
     set control {}
     foreach temp $temps {
         set table [expr {$temp eq "" ? $name : "${name}_[slug $temp]"}]
         if {$temp ne ""} { lappend control "option temp=$temp" }
-        lappend control "tran 2n 40u 0 100n" "let supply = -i(vdd)" \
+        lappend control "tran 2n 40u 0 $step" "let supply = -i(vdd)" \
             "wrdata $table.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) supply" \
             "destroy all"
     }
@@ -196,7 +198,10 @@ proc ::licta::model::cycles {name circuit instance temps} {
 
     set core [::licta::model::core_points $circuits]
     set mirror [::licta::model::mirror_points $circuits $core]
-    set cycles [::licta::model::cycles fits $flat $dut $::licta::model::cycle_temps]
+    # The cell's cycles step at most 20 ns, because at 100 ns its ready trip
+    # came 32 ns early at fast_hot, 100 C. The model's smooth edges need 2 ns
+    # to place the 1% point of the settling within 1 ns.
+    set cycles [::licta::model::cycles fits $flat $dut $::licta::model::cycle_temps 20n]
     lassign [::licta::fit::parameters $core $mirror $cycles $::licta::model::tref] parameters residuals
 
     # the judged point: the row's temperature, the corner's supply
@@ -204,9 +209,9 @@ proc ::licta::model::cycles {name circuit instance temps} {
     if {![file readable $osdi]} {
         error "compiled model $osdi is missing (make model)"
     }
-    set circuit [dict get [::licta::model::cycles circuit $flat $dut {""}] {}]
+    set circuit [dict get [::licta::model::cycles circuit $flat $dut {""} 20n] {}]
     set model [dict get [::licta::model::cycles model [::licta::fit::card $parameters] \
-        "Ndut vdd 0 en ready iout0 iout1 iout2 iout3 licta_card" {""}] {}]
+        "Ndut vdd 0 en ready iout0 iout1 iout2 iout3 licta_card" {""} 2n] {}]
 
     set error_pct [expr {100 * ([dict get $model leg] / [dict get $circuit leg] - 1)}]
     puts [format "model_error_pct = %.6g" [expr {abs($error_pct)}]]

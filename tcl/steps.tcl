@@ -217,7 +217,7 @@ proc ::licta::steps::run_all {jobs width} {
         while {[llength $queue] && $running < $width} {
             set queue [lassign $queue job]
             lassign $job out words
-            file delete -force $out
+            file delete -force $out $out.log $out.time
             file mkdir [file dirname $out]
             set timing $out.time
             set channel [open |[list /usr/bin/time -f "%U %S" -o $timing {*}$words 2>@1] r]
@@ -255,11 +255,12 @@ proc ::licta::steps::main {arguments} {
     variable root
     variable forced
     if {[llength $arguments] < 3} {
-        error "usage: steps.tcl CONFIG TABLE OUT \[-jobs N\] \[-report\] \[BENCH ...\]"
+        error "usage: steps.tcl CONFIG TABLE OUT \[-jobs N\] \[-report\] \[-side committed|forced\] \[BENCH ...\]"
     }
     set arguments [lassign $arguments config table out]
     set width 2
     set simulate 1
+    set sides {committed forced}
     while {[string index [lindex $arguments 0] 0] eq "-"} {
         set arguments [lassign $arguments option]
         switch -- $option {
@@ -270,6 +271,12 @@ proc ::licta::steps::main {arguments} {
                 }
             }
             -report { set simulate 0 }
+            -side {
+                set arguments [lassign $arguments sides]
+                if {$sides ni {committed forced}} {
+                    error "-side takes committed or forced, not '$sides'"
+                }
+            }
             default { error "unknown option $option" }
         }
     }
@@ -281,7 +288,8 @@ proc ::licta::steps::main {arguments} {
         }
         set points $chosen
     }
-    # -report tables the runs already in OUT, for a check run in parts
+    # -report tables the runs already in OUT and -side reruns one side, for a
+    # check run in parts
     if {$simulate} {
         file mkdir $out
         set forced_config [force_config $config [file join $out forced] $forced]
@@ -289,6 +297,7 @@ proc ::licta::steps::main {arguments} {
         foreach point $points {
             set name [format "line%03d_%s" [dict get $point line] [dict get $point bench]]
             foreach side {committed forced} side_config [list $config $forced_config] {
+                if {$side ni $sides} { continue }
                 set folder [file join $out $side $name]
                 lappend jobs [list $folder [arguments $side_config $point $folder]]
             }
