@@ -74,7 +74,7 @@ proc ::licta::steps::tolerance {figure} {
     set units {
         _ua  {relative 0.1 %}
         _na  {relative 0.1 %}
-        _pct {absolute 0.01 %}
+        _pct {absolute 0.01 points}
         _us  {absolute 0.001 us}
         _ns  {absolute 1 ns}
         _v   {absolute 0.001 V}
@@ -252,7 +252,6 @@ proc ::licta::steps::seconds {path} {
 }
 
 proc ::licta::steps::main {arguments} {
-    variable root
     variable forced
     if {[llength $arguments] < 3} {
         error "usage: steps.tcl CONFIG TABLE OUT \[-jobs N\] \[-report\] \[-side committed|forced\] \[BENCH ...\]"
@@ -340,7 +339,7 @@ proc ::licta::steps::main {arguments} {
     puts ""
     foreach problem $problems { puts "steps: $problem" }
     puts [expr {$misses ? "steps: $misses figures missed or missing" : "steps: every figure within its tolerance"}]
-    return [expr {$misses > 0}]
+    return [expr {$misses > 0 || [llength $problems] > 0}]
 }
 
 # left-aligned columns
