@@ -137,4 +137,19 @@ test steps-4.2 {a transient with no largest step fails} -body {
     ::licta::steps::force [::licta::table::slurp [file join $cases deck_no_step.sp] deck] 2n
 } -returnCodes error -result {line 3: 'tran 2n 40u' gives no largest step}
 
+# --------------------------------------------------------------------------
+# Table of a check
+# --------------------------------------------------------------------------
+
+test steps-5.1 {the table of runs already made: verdicts, times and a failing status} -body {
+    set report [file join $cases report]
+    ::licta::steps::main [list none.toml [file join $report points.txt] $report -report]
+} -result 1 -match glob -output {bench*point*figure*committed*2n step*difference*tolerance*verdict
+case*tt temp=125*ileg_ua*10*10.009*+0.09 %*0.1 %*ok
+case*tt temp=125*settle_us*0.405*0.4059*+0.0009 us*0.001 us*ok
+case*tt temp=125*idd_off_na*5.6894*-*-*0.1 %*MISSING
+*case*tt temp=125*1*2
+*steps: 1 figures missed or missing
+}
+
 cleanupTests
