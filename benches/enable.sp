@@ -13,9 +13,9 @@ Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta
 
 .control
 save v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense)
-* at most 20 ns a step: at 50 ns the ready trip, which no source edge marks,
-* moved by up to 0.9 ns at the binding points
-tran 1n 200u 0 20n
+* at most 10 ns a step: at 20 and 50 ns Q1 stopped with a timestep too small
+* at fast_hot, -40 C, 3.6 V
+tran 1n 200u 0 10n
 
 * table for the post script, columns drive ready leg0 to leg3
 wrdata enable.txt v(drive) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense)
