@@ -13,7 +13,7 @@ Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta
 
 .control
 save v(vdd) i(vdd) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) v(xdut.xmirror.x0)
-tran 2n 6u 0 50n
+tran 2n 6u 0 10n
 
 * averages over the last 0.5 us of the enabled phase
 meas tran leg0 avg i(v.xload0.vsense) from=5.4u to=5.9u

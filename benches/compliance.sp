@@ -19,7 +19,7 @@ Xready  ready vdd 0 ready_load
 
 .control
 save i(vtop) i(vbottom) i(v.xload1.vsense)
-tran 2n 6u 0 50n
+tran 2n 6u 0 10n
 meas tran top avg i(vtop) from=5.4u to=5.9u
 meas tran bottom avg i(vbottom) from=5.4u to=5.9u
 meas tran diode avg i(v.xload1.vsense) from=5.4u to=5.9u

@@ -26,7 +26,7 @@ let index = 0
 while index < 8
   let celsius = temps[index]
   option temp = $&celsius
-  tran 2n 6u 0 50n
+  tran 2n 6u 0 10n
   meas tran leg0 avg i(v.xload0.vsense) from=5.4u to=5.9u
   meas tran leg1 avg i(v.xload1.vsense) from=5.4u to=5.9u
   meas tran leg2 avg i(v.xload2.vsense) from=5.4u to=5.9u

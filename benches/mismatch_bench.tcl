@@ -18,7 +18,7 @@ source [file join [file dirname [info script]] .. tcl command.tcl]
     set body {
 .control
 save i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense) i(v.xdut.vr1)
-tran 2n 6u 0 50n
+tran 2n 6u 0 10n
 meas tran leg0 avg i(v.xload0.vsense) from=5.4u to=5.9u
 meas tran leg1 avg i(v.xload1.vsense) from=5.4u to=5.9u
 meas tran leg2 avg i(v.xload2.vsense) from=5.4u to=5.9u

@@ -12,7 +12,7 @@ Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta
 .include $ROOT/benches/loads.spice
 
 * taken well after the disable edge, once Ck, Cd and the legs have discharged
-.tran 2n 40u 0 100n
+.tran 2n 40u 0 10n
 .save i(vdd) i(vdd12)
 .meas tran supply avg i(vdd) from=30u to=40u
 .meas tran supply12 avg i(vdd12) from=30u to=40u

@@ -24,7 +24,7 @@ proc pick {found what count} {
     set body [string map [list @PSP@ $psp @SINK@ $nsink] {
 .control
 save v(vdd) v(xdut.xmirror_x0) i(v.xload0.vsense) @@PSP@[vdss] @@SINK@[ids]
-tran 2n 6u 0 50n
+tran 2n 6u 0 10n
 let vds = v(vdd) - v(xdut.xmirror_x0)
 meas tran vds avg vds from=5.4u to=5.9u
 meas tran vdsat avg @@PSP@[vdss] from=5.4u to=5.9u

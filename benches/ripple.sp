@@ -13,7 +13,7 @@ Rsource drive en 1k
 Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta
 .include $ROOT/benches/loads.spice
 
-.tran 2n {tripple+3/fripple} 0 {0.02/fripple}
+.tran 2n {tripple+3/fripple} 0 {min(20n, 0.02/fripple)}
 .save i(v.xload0.vsense)
 
 * reference before the ripple; mean and swing over two whole periods
