@@ -32,7 +32,7 @@ proc ::licta::carry_bench::body {codes} {
     lappend lines {*}[::licta::trim_deck::pin_sources $codes $slot [expr {$low / 2}]]
 
     lappend lines ".control" "option temp=27" "save i(v.xload0.vsense)" \
-        "tran 2n [format %.6g [expr {[llength $codes] * $slot}]] 0 [::licta::trim_deck::largest $::licta::trim_deck::step]"
+        "tran 2n [format %.6g [expr {[llength $codes] * $slot}]] 0 $::licta::trim_deck::step"
     foreach index [::licta::trim::indices $codes] {
         set fall [expr {($index + 1) * $slot}]
         lappend lines [format "meas tran code%d avg i(v.xload0.vsense) from=%.6g to=%.6g" $index \

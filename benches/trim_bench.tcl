@@ -41,7 +41,7 @@ proc ::licta::trim_bench::ladder_body {codes} {
     lappend body {*}[::licta::trim_deck::pin_sources $codes $slot 0]
 
     lappend body ".control" "option temp=27" "save i(vr1)" \
-        "tran 1n [format %.6g [expr {[llength $codes] * $slot}]] 0 [::licta::trim_deck::largest 20n]"
+        "tran 1n [format %.6g [expr {[llength $codes] * $slot}]] 0 20n"
     foreach index [::licta::trim::indices $codes] {
         set start [expr {$index * $slot}]
         lappend body [format "meas tran code%d avg i(vr1) from=%.6g to=%.6g" $index \
@@ -79,7 +79,7 @@ proc ::licta::trim_bench::cycles_body {codes} {
     set lines [::licta::trim_deck::whole "pulse(0 3.3 $period 1n 1n [expr {0.6 * $period}] $period)"]
     lappend lines {*}[::licta::trim_deck::pin_sources $codes $period [expr {0.8 * $period}]]
     lappend lines ".control" "option temp=27" "save i(v.xload0.vsense)" \
-        "tran 2n [format %.6g [expr {([llength $codes] + 1) * $period}]] 0 [::licta::trim_deck::largest $::licta::trim_deck::step]"
+        "tran 2n [format %.6g [expr {([llength $codes] + 1) * $period}]] 0 $::licta::trim_deck::step"
     foreach index [::licta::trim::indices $codes] {
         set edge [expr {($index + 1) * $period}]
         lappend lines [format "meas tran code%d avg i(v.xload0.vsense) from=%.6g to=%.6g" $index \
@@ -100,7 +100,7 @@ proc ::licta::trim_bench::points_body {name code points} {
     foreach point $points index [::licta::trim::indices $points] {
         lassign $point temp supply
         lappend lines "option temp=$temp" "alter vdd dc = $supply" "alter @ven\[pulse\] = \[ 0 $supply 0.5u 1n 1n 5u 50u \]" \
-            "tran 2n 2u 0 [::licta::trim_deck::largest $::licta::trim_deck::step]" \
+            "tran 2n 2u 0 $::licta::trim_deck::step" \
             "meas tran point$index avg i(v.xload0.vsense) from=1.5u to=1.9u" \
             "echo \"point$index \$&point$index\" [expr {$index ? ">>" : ">"}] $name.txt" \
             "destroy all"

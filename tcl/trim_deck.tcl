@@ -11,14 +11,6 @@ namespace eval ::licta::trim_deck {
     variable step 10n
 }
 
-# largest transient step: the bench's own, or --at tmax=... for a check
-proc ::licta::trim_deck::largest {default} {
-    if {[info exists ::env(SIGNOFF_TMAX)] && $::env(SIGNOFF_TMAX) ne ""} {
-        return $::env(SIGNOFF_TMAX)
-    }
-    return $default
-}
-
 # trim pins through 1 kohm, each code set at offset + its index times slot
 proc ::licta::trim_deck::pin_sources {codes slot offset} {
     set lines {}
