@@ -224,16 +224,17 @@ proc ::licta::distribution::bias_window {path} {
     foreach row [::licta::table::rows $path "bias bench"] {
         lassign $row number fields
         set line [join $fields]
-        if {[regexp {^tran (\S+) (\S+)$} $line -> step stop]} {
+        if {[regexp {^tran (\S+) (\S+) 0 (\S+)$} $line -> step stop largest]} {
             dict set window step $step
             dict set window stop $stop
+            dict set window largest $largest
         }
         if {[regexp {^meas tran leg0 avg \S+ from=(\S+) to=(\S+)$} $line -> from to]} {
             dict set window from $from
             dict set window to $to
         }
     }
-    foreach key {step stop from to} {
+    foreach key {step stop largest from to} {
         if {![dict exists $window $key]} {
             error "$path: no $key for the leg average"
         }
@@ -311,7 +312,7 @@ proc ::licta::distribution::deck {kind seed library netlist options window} {
     set probes {}
     foreach leg $legs { lappend probes "i(v.xload[string index $leg end].vsense)" }
     lappend lines "save [join $probes]" \
-        "tran [dict get $window step] [dict get $window stop]"
+        "tran [dict get $window step] [dict get $window stop] 0 [dict get $window largest]"
     foreach leg $legs probe $probes {
         lappend lines "meas tran $leg avg $probe from=[dict get $window from] to=[dict get $window to]"
     }

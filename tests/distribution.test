@@ -168,11 +168,15 @@ test distribution-5.3 {a missing row, key, table or garbled line fails} -body {
 
 test distribution-5.4 {transient and averaging window of the bias bench} -body {
     ::licta::distribution::bias_window [file join $cases bias.sp]
-} -result {step 2n stop 6u from 5.4u to 5.9u}
+} -result {step 2n stop 6u largest 10n from 5.4u to 5.9u}
 
 test distribution-5.5 {a bias bench without the leg average fails} -body {
     ::licta::distribution::bias_window [file join $cases bias_no_window.sp]
 } -returnCodes error -match glob -result {*no from for the leg average}
+
+test distribution-5.7 {a bias transient without its largest step fails} -body {
+    ::licta::distribution::bias_window [file join $cases bias_no_largest.sp]
+} -returnCodes error -match glob -result {*no step for the leg average}
 
 test distribution-5.6 {a transient-op fallback is found, and a missing log fails} -body {
     list [::licta::distribution::fallback [file join $cases runs process_1.log]] \
