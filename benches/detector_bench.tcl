@@ -167,9 +167,10 @@ proc ::licta::detector_bench::sample_header {seed} {
 
     # spread of both margins over fixed-seed mismatch samples of the block
     lassign [::licta::detector_bench::block] block block_probes
-    # the captures run at the high supply only, where the replica flips
-    # highest against 1.08 V
-    set captures [expr {[::licta::command::setting SIGNOFF_VDD] > 3.45}]
+    # the captures run at ss, -40 C, 3.6 V only, where the replica flips
+    # closest to the corner's vdd12 of 1.08 V
+    set captures [expr {[::licta::command::setting SIGNOFF_CORNER] eq "slow_cold"
+                        && [::licta::command::setting SIGNOFF_VDD] > 3.45}]
     set above {}
     set below {}
     for {set seed 1} {$seed <= $::licta::detector_bench::samples} {incr seed} {
