@@ -40,6 +40,7 @@ OFF_B_WIRE = (28.85, 29.15)
 HEAD_Y     = R_Y + R_LENGTH + 0.28   # upper resistor heads
 FOOT_Y     = R_Y - 0.28              # lower resistor heads
 DL_Y       = 18.9                    # dl track above Cdl
+DP_Y       = 22.5                    # dp run under the logic, Metal3
 
 PMOS       = "pmosHV"
 NMOS       = "nmosHV"
@@ -125,7 +126,7 @@ cell.via_stack("Metal2", "TopMetal1", dl_x, DL_Y, rows=2, columns=2)
 # Inverter columns: stages 1 and 2, P3 over N3, stages 4 and 5
 # --------------------------------------------------------------------------
 for x in STAGES:
-    width = 1.0 if x == x3 else 2.0
+    width = 0.3 if x == x3 else 2.0
     cell.device(PMOS, {"w": f"{width}u", "l": "0.5u", "ng": 1}, x, P_Y)
     cell.device(NMOS, {"w": "1u", "l": "0.6u", "ng": 1}, x, N_Y)
     box("GatPoly", x + 0.34, N_Y + 1.1, x + 0.84, P_Y - 0.1)
@@ -153,12 +154,15 @@ for name, x in (("en", x1 - 0.6), ("en_b", x2 - 0.6), ("en_i", x3 - 0.6)):
 # --------------------------------------------------------------------------
 # dp and dl
 # --------------------------------------------------------------------------
-# dp runs on Metal3 over the en, en_b and en_i stubs to the Rdl1 head.
+# dp runs on Metal3 under the logic to the Rdl1 head. Over the en, en_b
+# and en_i stubs it took en_i's edge and stood 0.1 V above vdd.
 dp_x = right(x3, 0.5)
-strip(dp_x, P_Y + 1.0, HEAD_Y + 0.1)
+strip(dp_x, P_Y + 0.3, HEAD_Y + 0.1)
 metal3_via(dp_x, HEAD_Y)
 metal3_via(heads[0], HEAD_Y)
-box("Metal3", heads[0] - 0.15, HEAD_Y - 0.15, dp_x + 0.15, HEAD_Y + 0.15)
+box("Metal3", dp_x - 0.15, DP_Y - 0.15, dp_x + 0.15, HEAD_Y + 0.15)
+box("Metal3", heads[0] - 0.15, DP_Y - 0.15, dp_x + 0.15, DP_Y + 0.15)
+box("Metal3", heads[0] - 0.15, DP_Y - 0.15, heads[0] + 0.15, HEAD_Y + 0.15)
 
 # dl drops beside the resistors to the Cdl stack, then rises to the N3 drain.
 via1(heads[3], HEAD_Y)

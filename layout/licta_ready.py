@@ -17,6 +17,8 @@ MC2_Y     = 20.5               # Mc2 row, Mc1 row above
 MC1_Y     = MC2_Y + 6.0
 KC_Y      = 15.0               # Kc1, Kc2, Mv
 MV_X      = 20.0
+DC_X      = (18.0, 16.0)       # Dc1 and Dc2, between Kc2 and Mv
+DC_GATE_Y = 19.5
 N_Y       = 3.0                # Nr, Ns, Nv
 NR_X      = 2.0
 NS_X      = 7.3
@@ -44,7 +46,8 @@ CAP       = (64.2, 1.0)
 # Horizontal tracks (centre y)
 Y2_TRACK  = 13.6
 Y1_TRACK  = 12.8
-VS_TRACK  = 12.0
+VS_TRACK  = 9.0                # Metal3, clear of the y1 and y2 tracks
+VS_DROP_Y = 28.6               # Vsw drain onto Metal3
 CMP_TRACK = 10.4
 SV_TRACK  = 7.6
 GATE_Y    = 5.35
@@ -55,6 +58,8 @@ SO_Y      = 2.5
 SV_Y      = 14.3               # Metal3, Mv drain to Nvh
 EN_B_Y    = 22.0
 EN_I_Y    = 19.0               # Metal3, en_i to the Ho gates
+OFF_Y     = 20.45              # Metal3, off to the Dc gates
+HA        = (58.85, 15.0)      # Ha3 above the logic tap
 CD_STACK  = 28.6
 
 V1, V2, B1, B2, A1, A2, A3, A4, D = (LOGIC_X + index * COLUMN for index in range(9))
@@ -199,11 +204,30 @@ for x, y, top in ((y1_x, Y1_TRACK, MC1_Y + 0.45), (y2_x, Y2_TRACK, MC2_Y + 4.85)
     via1(x, KC_Y + 3.5)
     metal2(x, y - 0.15, top)
 
-# cmp, vs and sv drops
-for x, y in ((kc1 + 0.15, CMP_TRACK), (kc2 + 1.53, CMP_TRACK),
-             (MV_X + 1.53, VS_TRACK), (MV_X + 0.15, SV_TRACK)):
+# cmp and sv drops, vs down to its Metal3 track
+for x, y in ((kc1 + 0.15, CMP_TRACK), (kc2 + 1.53, CMP_TRACK), (MV_X + 0.15, SV_TRACK)):
     strip(x, y - 0.1, KC_Y)
     via1(x, y)
+strip(MV_X + 1.53, VS_TRACK - 0.2, KC_Y)
+metal3_via(MV_X + 1.53, VS_TRACK)
+
+# --------------------------------------------------------------------------
+# Dc1 and Dc2, dummies on y1 and y2 with their gates on off
+# --------------------------------------------------------------------------
+# Each source and drain pair is shorted onto its track, y1 reached across
+# the y2 track on Metal1.
+for x, y in zip(DC_X, (Y1_TRACK, Y2_TRACK)):
+    mos(PMOS, 0.5, 0.5, x, KC_Y)
+    box("GatPoly", x + 0.34, KC_Y + 0.5, x + 0.84, DC_GATE_Y + 0.25)
+    contact(x + 0.59, DC_GATE_Y)
+    strip(x + 0.15, y - 0.1, KC_Y)
+    strip(x + 1.03, KC_Y - 0.6, KC_Y)
+    box("Metal1", x + 0.07, KC_Y - 0.6, x + 1.11, KC_Y - 0.3)
+    via1(x + 0.15, y)
+box("Metal1", DC_X[1] + 0.44, DC_GATE_Y - 0.15, DC_X[0] + 0.74, DC_GATE_Y + 0.15)
+dc_gate_x = (DC_X[0] + DC_X[1]) / 2 + 0.59
+metal3_via(dc_gate_x, DC_GATE_Y)
+riser(dc_gate_x, DC_GATE_Y, OFF_Y + 0.15)
 
 # --------------------------------------------------------------------------
 # n-well, tap and oxide of the copy and cascode rows
@@ -270,9 +294,17 @@ for first, second, name, x in ((msw, vsw, "off", off_x), (hc1, hc2, "off_b", off
 # drains: rt to Rs1, vs, y1 and y2 onto their tracks
 strip(msw + 0.15, lower_head[0], SW_Y)
 box("Metal1", RS_X + 5 * R_PITCH + 0.02, lower_head[0], msw + 0.23, lower_head[1])
-for x, y in ((vsw + 1.03, VS_TRACK), (hc1 + 0.15, Y1_TRACK), (hc2 + 1.03, Y2_TRACK)):
+for x, y in ((hc1 + 0.15, Y1_TRACK), (hc2 + 1.03, Y2_TRACK)):
     strip(x, y - 0.1, SW_Y)
     via1(x, y)
+
+# vs leaves Vsw on Metal3 at once, since a Metal1 drop beside the y1 strip
+# coupled 2 fF onto y1
+vs_x = vsw + 1.03
+strip(vs_x, VS_DROP_Y - 0.2, SW_Y)
+metal3_via(vs_x, VS_DROP_Y)
+riser(vs_x, VS_TRACK - 0.15, VS_DROP_Y)
+track("Metal3", VS_TRACK, MV_X + 1.38, vs_x + 0.15)
 
 # Ncm sits above the tracks to keep the off line clear of cmp
 ncm = off_x - 0.64
@@ -290,12 +322,15 @@ box("GatPoly", ncm + 0.34, NVH_Y + 1.0, ncm + 0.94, NVH_Y + 1.7)
 contact(off_x, NVH_Y + 1.45)
 metal3_via(ncm + 1.13, NVH_Y + 0.5)
 
+# off west to the Dc gates, above the sv run
+metal3_via(off_x, OFF_Y)
+track("Metal3", OFF_Y, dc_gate_x - 0.15, off_x + 0.15)
+
 # --------------------------------------------------------------------------
 # Analog tracks
 # --------------------------------------------------------------------------
 track("Metal2", Y2_TRACK, y2_x - 0.13, hc2 + 1.16)
 track("Metal2", Y1_TRACK, y1_x - 0.13, hc1 + 0.3)
-track("Metal2", VS_TRACK, MV_X + 1.38, vsw + 1.18)
 track("Metal2", CMP_TRACK, kc1, B1 + 0.72)
 track("Metal2", SV_TRACK, nv_drain - 0.13, V1 + 0.72)
 cell.pin("Metal2", "cmp", RS_X + 1.0, CMP_TRACK - 0.15, RS_X + 2.0, CMP_TRACK + 0.15)
@@ -341,6 +376,21 @@ box("Metal1", D + 0.44, GATE_Y, D + 0.74, ND_Y)
 for name, x in (("started", A2), ("en_i", A3)):
     via1(x + 0.59, GATE_Y)
     cell.stub(name, x + 0.59, GATE_Y - 0.1, HEIGHT)
+
+# Ha3 above the tap: vss down and a3 up on Metal2, gate on the en_b run
+x, y = HA
+ha_gate_x = x + 0.64
+mos(NMOS, 1, 0.6, x, y)
+box("GatPoly", x + 0.34, y + 1.0, x + 0.94, y + 1.7)
+contact(ha_gate_x, y + 1.45)
+via1(x + 0.15, y + 0.5)
+metal2(x + 0.15, 1.0, y + 0.6)
+via1(x + 1.13, y + 0.5)
+metal2(x + 1.13, NMOS_Y + 0.4, y + 0.6)
+via1(x + 1.13, NMOS_Y + 0.5)
+via1(ha_gate_x, y + 1.45)
+metal2(ha_gate_x, y + 1.35, EN_B_Y + 0.15)
+cell.via_stack("Metal2", "Metal3", ha_gate_x, EN_B_Y)
 
 # drv to Rd1
 strip(D + 1.13, lower_head[0], NMOS_Y + 0.5)
@@ -452,9 +502,9 @@ cell.via_stack("Metal2", "Metal4", vss_x, 1.0)
 box("Metal3", vss_x - 0.3, 0.87, vss_x + 0.3, 1.13)
 
 ho1, ho2 = O1 + 0.76, O2 + 1.45
-for x in (ho1, ho2):
-    mos(PMOS, 4, 0.5, x, HO_Y)
-    box("GatPoly", x + 0.34, HO_Y + 4.0, x + 0.84, HO_Y + 4.7)
+for x, width in ((ho1, 1), (ho2, 4)):
+    mos(PMOS, width, 0.5, x, HO_Y)
+    box("GatPoly", x + 0.34, HO_Y + width, x + 0.84, HO_Y + 4.7)
     contact(x + 0.59, HO_Y + 4.45)
 box("Metal1", ho1 + 0.44, HO_Y + 4.3, ho2 + 0.74, HO_Y + 4.6)
 
@@ -494,7 +544,7 @@ riser(O2 + 0.59, SL_Y - 0.15, GATE_Y)
 metal3_via(O2 + 0.59, GATE_Y)
 
 cell.via_stack("Metal2", "Metal3", en_b_x, EN_B_Y)
-track("Metal3", EN_B_Y, en_b_x - 0.15, O3 + 0.74)
+track("Metal3", EN_B_Y, ha_gate_x - 0.15, O3 + 0.74)
 riser(O3 + 0.59, GATE_Y, EN_B_Y + 0.15)
 metal3_via(O3 + 0.59, GATE_Y)
 

@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 500 2 0 {name=l16 sig_type=std_logic lab=vss}
 T {rated L} 90 480 0 0 0.20 0.20 {layer=8}
 T {clamp delay} 480 -230 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -100 0 0 {name=P3
-w=1u
+w=0.3u
 l=0.5u
 ng=1
 m=1
@@ -89,7 +89,7 @@ C {lab_pin.sym} 500 -100 0 0 {name=l17 sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 540 -130 2 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 -100 2 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 -70 2 0 {name=l20 sig_type=std_logic lab=dp}
-T {charges Cdl through Rdl} 610 -120 0 0 0.20 0.20 {layer=8}
+T {charges Cdl through Rdl; narrow, as its turn-off\ncharge lifts dp, and small beside Rdl} 610 -120 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/rhigh.sym} 520 100 0 0 {name=Rdl1
 w=0.5e-6
 l=28.5e-6

@@ -107,6 +107,32 @@ C {lab_pin.sym} 20 870 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 900 2 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 930 2 0 {name=l24 sig_type=std_logic lab=y2}
 T {holds y2 at vdd in power-down} 90 880 0 0 0.20 0.20 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=Dc1
+w=0.5u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1100 0 0 {name=lDc1g sig_type=std_logic lab=off}
+C {lab_pin.sym} 20 1070 2 0 {name=lDc1d sig_type=std_logic lab=y1}
+C {lab_pin.sym} 20 1100 2 0 {name=lDc1b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1130 2 0 {name=lDc1s sig_type=std_logic lab=y1}
+T {half of Hc1, shorted; takes back\nHc1's channel charge as off falls} 90 1080 0 0 0.20 0.20 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=Dc2
+w=0.5u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1300 0 0 {name=lDc2g sig_type=std_logic lab=off}
+C {lab_pin.sym} 20 1270 2 0 {name=lDc2d sig_type=std_logic lab=y2}
+C {lab_pin.sym} 20 1300 2 0 {name=lDc2b sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1330 2 0 {name=lDc2s sig_type=std_logic lab=y2}
+T {half of Hc2, shorted} 90 1280 0 0 0.20 0.20 {layer=8}
 T {half-nominal sink} 480 -230 0 0 0.35 0.35 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=Ns
 w=2u
@@ -496,6 +522,19 @@ C {lab_pin.sym} 2100 1270 2 0 {name=l130 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 2100 1330 2 0 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2100 1300 2 0 {name=l132 sig_type=std_logic lab=vss}
 T {series stack, rated L} 2170 1280 0 0 0.20 0.20 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1900 0 0 {name=Ha3
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2060 1900 0 0 {name=lHa3g sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 2100 1870 2 0 {name=lHa3d sig_type=std_logic lab=a3}
+C {lab_pin.sym} 2100 1930 2 0 {name=lHa3s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1900 2 0 {name=lHa3b sig_type=std_logic lab=vss}
+T {holds a3 at vss while disabled, on\nbefore en_i falls; rated L} 2170 1880 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1500 0 0 {name=DP
 w=1u
 l=0.5u
@@ -738,7 +777,7 @@ C {lab_pin.sym} 3660 300 2 0 {name=l191 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3660 330 2 0 {name=l192 sig_type=std_logic lab=ready}
 T {en_b nearest the output} 3730 280 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4160 -100 0 0 {name=Ho1
-w=4u
+w=1u
 l=0.5u
 ng=1
 m=1
@@ -749,7 +788,7 @@ C {lab_pin.sym} 4140 -100 0 0 {name=lHo1g sig_type=std_logic lab=en_i}
 C {lab_pin.sym} 4180 -130 2 0 {name=lHo1d sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4180 -100 2 0 {name=lHo1b sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4180 -70 2 0 {name=lHo1s sig_type=std_logic lab=o1}
-T {holds o1 at vdd when disabled,\nas wide as OP2, whose gate kicks it} 4250 -120 0 0 0.20 0.20 {layer=8}
+T {holds o1 at vdd when disabled; 1u, as its\nturn-off charge lifts o1 on enable} 4250 -120 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4160 100 0 0 {name=Ho2
 w=4u
 l=0.5u
