@@ -359,8 +359,9 @@ for x, y in ((V1, SV_TRACK), (B1, CMP_TRACK)):
     via1(x + 0.59, GATE_Y)
 
 for x in (A1, A2, A3, A4):
-    column(x)
-    strip(x + 0.15, PMOS_Y + 1.0, TAP_Y + 0.4)
+    width = 2 if x == A2 else 1
+    column(x, width)
+    strip(x + 0.15, PMOS_Y + width, TAP_Y + 0.4)
     strip(x + 1.03, ND_Y - 0.15, PMOS_Y)
 for first, second in ((A1, A2), (A2, A3), (A3, A4)):
     box("Metal1", first + 1.05, NMOS_Y + 0.3, second + 0.23, NMOS_Y + 0.7)

@@ -432,7 +432,7 @@ C {lab_pin.sym} 2100 -100 2 0 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 -70 2 0 {name=l104 sig_type=std_logic lab=nd}
 T {NAND4 of cq, started, en_i, so} 2170 -120 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 100 0 0 {name=AP2
-w=1u
+w=2u
 l=0.5u
 ng=1
 m=1
@@ -443,7 +443,7 @@ C {lab_pin.sym} 2060 100 0 0 {name=l105 sig_type=std_logic lab=started}
 C {lab_pin.sym} 2100 70 2 0 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 100 2 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2100 130 2 0 {name=l108 sig_type=std_logic lab=nd}
-T {NAND4 pull-up, started} 2170 80 0 0 0.20 0.20 {layer=8}
+T {NAND4 pull-up, started; 2u, as it alone\nholds nd when cq rises first} 2170 80 0 0 0.20 0.20 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 300 0 0 {name=AP3
 w=1u
 l=0.5u
