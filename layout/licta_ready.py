@@ -291,15 +291,15 @@ for first, second, name, x in ((msw, vsw, "off", off_x), (hc1, hc2, "off_b", off
     via1(x, SW_Y - 0.45)
     cell.stub(name, x, SW_Y - 0.55, HEIGHT)
 
-# drains: rt to Rs1, vs, y1 and y2 onto their tracks
+# drains: rt to Rs1, y1 and y2 onto their tracks
 strip(msw + 0.15, lower_head[0], SW_Y)
 box("Metal1", RS_X + 5 * R_PITCH + 0.02, lower_head[0], msw + 0.23, lower_head[1])
 for x, y in ((hc1 + 0.15, Y1_TRACK), (hc2 + 1.03, Y2_TRACK)):
     strip(x, y - 0.1, SW_Y)
     via1(x, y)
 
-# vs leaves Vsw on Metal3 at once, since a Metal1 drop beside the y1 strip
-# coupled 2 fF onto y1
+# vs leaves Vsw on Metal3 and runs below cmp. Beside y1 it coupled 2 fF
+# onto it, and vs rises 2.5 V on enable while y1 floats.
 vs_x = vsw + 1.03
 strip(vs_x, VS_DROP_Y - 0.2, SW_Y)
 metal3_via(vs_x, VS_DROP_Y)
