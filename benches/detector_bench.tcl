@@ -44,7 +44,7 @@ proc ::licta::detector_bench::control {name probes replica} {
     set nodes [concat [list vdd12] [lmap probe $probes {lindex $probe 0}] [list $replica]]
     set vectors [lmap node $nodes {string cat "v(" $node ")"}]
     return [list ".control" "save [join $vectors]" \
-        "tran 10n [format %.6g $::licta::detector_bench::stop] 0 50n" \
+        "tran 10n [format %.6g $::licta::detector_bench::stop] 0 [expr {$name eq "detector" ? "10n" : "50n"}]" \
         "wrdata $name.txt [join $vectors]" ".endc"]
 }
 
