@@ -28,7 +28,7 @@ TRACK = {"d": 9.4, "m": 9.9, "mb": 10.4}
 # global band on Metal3 above the PMOS row, vss below it and between every
 # pair of switching tracks, so no clock or good net runs beside another
 BAND = {"vss": 13.04, "w": 13.46, "clock": 13.88, "wb": 14.3, "shield": 14.72,
-        "mgd": 15.14, "split": 15.56, "mgdb": 15.98}
+        "mgd": 15.14, "split": 15.56}
 SHIELDS = ("vss", "clock", "shield", "split")
 
 COLUMN  = 0.5                # vss column between slices
@@ -307,57 +307,31 @@ def bit_slice(x, k):
 
     # output gate in columns 6 and 7, tb up its own lane
     c6, c7 = latch_x + 4 * PITCH, latch_x + 5 * PITCH
-    stub_x = c6 - 0.16
+    out = tb if k < 5 else f"nd{k}"
+    column(c6, (f"Mon{k}", 2.0, 0.6, out, f"on{k}"), (f"Mop{k}", 2.0, 0.5, out, "vdd"))
+    column(c7, (f"Mom{k}", 2.0, 0.6, f"on{k}", "vss"), (f"Moq{k}", 2.0, 0.5, out, "vdd"))
+    n_bridge(right(c6, 0.6), left(c7))
+    strip(left(c6), N_Y + 2.0, P_BRIDGE[1])
+    contact(c6 + 0.59, TRACK["m"])
+    track(TRACK["m"], left(latch_x), c6 + 0.59)
+    track(TRACK["mb"], latch_x + PITCH + 0.59, left(latch_x + 3 * PITCH))
+    band_drop("mgd", *top_contact(c7, P_Y + 2.0))
     if k < 5:
-        column(c6, (f"Mon{k}", 2.0, 0.6, tb, f"on{k}"), (f"Mop{k}", 2.0, 0.5, tb, "vdd"))
-        column(c7, (f"Mom{k}", 2.0, 0.6, f"on{k}", "vss"), (f"Moq{k}", 2.0, 0.5, tb, "vdd"))
-        n_bridge(right(c6, 0.6), left(c7))
-        strip(left(c6), N_Y + 2.0, P_BRIDGE[1])
+        stub_x = c6 - 0.16
+        stub_y = sum(P_BRIDGE) / 2
         p_bridge_below(stub_x, left(c7), [left(c6), left(c7)])
-        contact(c6 + 0.59, TRACK["m"])
-        track(TRACK["m"], left(latch_x), c6 + 0.59)
-        track(TRACK["mb"], latch_x + PITCH + 0.59, left(latch_x + 3 * PITCH))
-        band_drop("mgd", *top_contact(c7, P_Y + 2.0))
         end = c7 + 1.28
     else:
-        # NOR: PMOS in series through op5 as two-finger devices
-        q = c6
-        p = c6 + 2.36
-        mos("Mon5", HV_N, 1.0, 0.6, q, N_Y)
-        mos("Mom5", HV_N, 1.0, 0.6, p, N_Y)
-        mos("Moq5", HV_P, 4.0, 0.5, q, P_Y, ng=2)
-        mos("Mop5", HV_P, 4.0, 0.5, p, P_Y, ng=2)
-        poly(q + 0.34, N_Y + 1.0, q + 0.84, P_Y)
-        poly(p + 0.34, N_Y + 1.0, p + 0.84, P_Y)
-        strip(q + 1.13, STRAP[0], N_Y)
-        strip(p + 1.13, STRAP[0], N_Y)
-        for sx in (p + 0.15, p + 1.91):
-            strip(sx, P_Y + 2.0, HEIGHT - RAIL + 0.2)
-
-        # tb5 from both NMOS drains and the outer PMOS strips
-        strip(q + 0.15, N_Y + 1.0, P_BRIDGE[1])
-        strip(p + 0.15, N_Y + 1.0, P_BRIDGE[1])
-        p_bridge_below(stub_x, p + 0.15, [q + 0.15, q + 1.91])
-
-        # mb5 on the first pair's gates, joined below the PMOS
-        poly(q + 1.22, 10.2, q + 1.72, P_Y)
-        poly(q + 0.34, 10.2, q + 1.72, 10.6)
-        contact(q + 1.03, TRACK["mb"])
-        track(TRACK["mb"], latch_x + PITCH + 0.59, q + 1.03)
-        track(TRACK["m"], left(latch_x), m_contact)
-
-        # mgdb on the second pair's gates, joined above the PMOS
-        poly(p + 0.34, P_Y + 2.18, p + 1.72, P_Y + 2.6)
-        contact(p + 1.03, P_Y + 2.4)
-        band_drop("mgdb", p + 1.03, P_Y + 2.4)
-
-        # op5 between the middle strips
-        via1(q + 1.03, 12.2)
-        via1(p + 1.03, 12.2)
-        track(12.2, q + 1.03, p + 1.03)
-        end = p + 2.06
-    via1(stub_x, sum(P_BRIDGE) / 2, along="x")
-    cell.stub(tb, stub_x, sum(P_BRIDGE) / 2 - 0.145, HEIGHT)
+        # sign bit: nd5 along the bridge to an inverter in column 8
+        c8 = c7 + PITCH
+        p_bridge_below(left(c6), c8 + 0.59, [left(c6), left(c7)])
+        contact(c8 + 0.59, sum(P_BRIDGE) / 2, with_via=False)
+        buffer(c8, (f"Min{k}", 1.0, 0.6, "vss", tb), (f"Mip{k}", 2.0, 0.5, "vdd", tb))
+        stub_x = right(c8, 0.6)
+        stub_y = 10.2
+        end = c8 + 1.4
+    via1(stub_x, stub_y, along="x" if k < 5 else "y")
+    cell.stub(tb, stub_x, stub_y - 0.145, HEIGHT)
     return end
 
 
@@ -458,18 +432,14 @@ def detector_slice(x):
     mg_contact, mgb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
     track(TRACK["m"], left(latch_x), mg_contact)
 
-    # buffers: mgd from mgb, mgdb from mgd, both out to the band
-    g, h = latch_x + 4 * PITCH, latch_x + 5 * PITCH
+    # buffer: mgd from mgb, out to the band
+    g = latch_x + 4 * PITCH
     buffer(g, ("Mdn1", 0.5, 0.6, "vss", "mgd"), ("Mdp1", 1.0, 0.5, "vdd", "mgd"))
-    buffer(h, ("Mdn2", 0.5, 0.6, "vss", "mgdb"), ("Mdp2", 1.0, 0.5, "vdd", "mgdb"))
     track(TRACK["mb"], mgb_contact, g + 0.59)
     contact(g + 0.59, TRACK["mb"])
-    m1(right(g, 0.6) - 0.08, 9.6, h + 0.74, 9.9)
-    contact(h + 0.59, 9.75, with_via=False)
-    for column_x, net in ((g, "mgd"), (h, "mgdb")):
-        via1(right(column_x, 0.6), 10.5)
-        band_drop(net, right(column_x, 0.6), 10.5)
-    return core, h + 1.28
+    via1(right(g, 0.6), 10.5)
+    band_drop("mgd", right(g, 0.6), 10.5)
+    return core, g + 1.28
 
 
 # --------------------------------------------------------------------------
