@@ -264,9 +264,29 @@ When en is low, pg and pc are clamped to vdd, ng to vss, the node between
 each leg's mirror PMOS and cascode is held at vdd, and the ready detector's
 sink resistor is switched off. Every node has a defined level, and no DC
 path crosses the supply. The disabled supply current falls slowly after the
-disable edge, so the off bench takes it from 24 to 34 us after the edge. It
-is 0.039 nA at tt and 27 C and 3.49 nA at fast_hot and 125 C (``signoff
-run``, off bench).
+disable edge, so the off bench takes it from 24 to 34 us after the edge.
+The next table gives both supplies' currents with en low, from the off bench
+in the CI run of e0426da (clean clone, extracted cell, trim pins low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Point
+     - vdd current
+     - vdd12 current
+   * - tt, 27 C
+     - 0.033 nA
+     - 0.097 nA
+   * - tt, 125 C
+     - 2.56 nA
+     - 2.36 nA
+   * - fast_hot, 125 C
+     - 6.84 nA
+     - 12.7 nA
+
+vdd12 feeds only the six thin-oxide input inverters of the trim pins, so
+its current is their leakage (limit 20 nA, a project row).
 
 8 Gate rating at 3.6 V
 ======================
@@ -559,10 +579,12 @@ half the width of N1 moves the circuit by 15 to 28% and not the model
 13 Layout and integration
 =========================
 
-The top cell licta measures 293.4 um by 64.1 um in its LEF abstract
-(build/lef/licta.lef, written from the GDS by ``make lef``). The five blocks
-sit in one row on a common vss rail, and the nets between them run in a
-channel above the row. pg, ng and pc run on Metal4 between vss tracks over a
+The top cell licta measures 503.7 um by 98.0 um (49,361 um2 as drawn) in
+its LEF abstract (build/lef/licta.lef, written from the GDS by ``make lef``,
+CI run of e0426da). The six leaves sit in one row on a common vss rail, and
+the nets between them run in a channel above the row, with vss tracks
+between the trim inputs. The pin positions below were read from an earlier
+abstract and move with the compact floorplan of the next release. pg, ng and pc run on Metal4 between vss tracks over a
 vss Metal3 plane. The extracted coupling from every switching net into pg is
 0.094 fF (``signoff run``, coupling bench).
 

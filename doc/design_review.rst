@@ -478,3 +478,136 @@ slope moves with it by about VT ln(1.28) over 300 K, which alone accounts
 for about 0.5% over -40 to 125 C. The row stays pending.
 
 The crossings (``make crossings``) were not run again for this step.
+
+7 Fourth review
+===============
+
+The trim as first drawn was read again by a designer, a layout engineer, a
+reader of the benches and documents against CI's output, and with cases on
+the extracted cell that the benches did not hold; one more reader took the
+changed plan (time steps, detector, thin oxide). Each item below gives its
+failing case and what now covers it. Unless named otherwise, each figure is
+from the CI run named in the README's results (a clean clone of e0426da
+with an empty HOME), on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - CI took about 14,300 core-seconds, because every transient stepped
+       at 2 ns without a largest step.
+     - high
+     - Every transient gives a largest step: 10 ns where an enable edge
+       starts the core (Q1 stopped at 20 to 50 ns, failure note 27),
+       40 to 100 ns where the circuit is settled, 0.02 of the period in the
+       ripple bench. ``make steps`` reruns each row's binding point at a
+       2 ns step and compares by unit. The model bench no longer repeats
+       its fits.
+     - ``make steps``; CI 8,033 core-seconds against 9,600
+   * - E2
+     - Shifter nodes rose 0.6 V above vdd on every disable edge, coupled
+       from the detector's outputs.
+     - medium
+     - licta_shift drawn as six bit slices with vss between slices, between
+       the global tracks and beside every trim, tkb, sb and s route; wm held
+       by the started PMOS in power-down; gx removed with the gating before
+       the latch. Coupling into sb, s and tkb from outside their bit is at
+       most 0.045 fF (``make shift-coupling``).
+     - disable bench, both enable edges at codes 0 and -1, node_overshoot:
+       0.092 V (off) in CI; licta_shift's worst node good, 0.092 V at
+       slow_cold, -40 C, 3.6 V, in a disable run of the same drawing
+   * - E3, F2
+     - good asserted below the shifters' flips, so a slow vdd12 could be
+       captured as a random or split code with ready high.
+     - medium to high
+     - good comes from a replica pair whose pull-down is longer (Mrn
+       0.6 um, with a keeper and a weak pull-up that make it read bad at
+       any vdd without vdd12, failure note 24), preset by en_b, and is
+       latched beside the code; code 0 is selected after the latches.
+     - detector bench: good_above_shifters 27.8 mV (slow_cold, 3.0 V), good_below_vdd12
+       74.8 mV (slow_cold, 3.6 V) (each margin less 4.5 sigma of 20 samples);
+       capture_absent, capture_coded 0 bits; shift_race, shift_late 0%
+   * - E4, F3
+     - Thin-oxide inputs reached 1.45 V with neighbouring pins switching.
+     - medium
+     - The bits' inputs are parted by vss in the leaf and in the top cell's
+       channel; the input PMOS stays 0.3 um, because a wider one lifted tkb
+       by its own feedthrough (failure note 28).
+     - shift bench, pins with 0.2 ns edges, neighbours opposite:
+       thin_oxide_overshoot 0.067 V at slow_cold
+   * - E5
+     - The trim's DNL rows judged only the schematic string.
+     - medium
+     - The carry bench runs the extracted cell at each bit's carry; every
+       trim row's text names its netlist and temperature. The fault
+       segment_length_wrong, in the drawing alone, is caught by it.
+     - trim_dnl_extracted 0.113 step at slow_cold
+   * - E6, E7, E8, F4, F5
+     - Floating Metal5 strips, the block three times its area, R1's
+       dummies, the LEF over the MIMs, the floorplan sketch.
+     - medium to high
+     - Belong to the compact floorplan, the next step (pending list).
+     - block_area (pending)
+   * - E9
+     - trim_drift missed by 0.2% at the ends of the code.
+     - medium
+     - Second attempt: every segment takes an rhigh share of 0.86 against
+       0.74 in the fixed part, which keeps R1 and its share at code 0.
+     - trim_drift -0.054% at fast_hot (0.50% before)
+   * - F1
+     - The time-step check could not be applied as written.
+     - medium
+     - Tolerances by unit, at each row's binding point, with the events
+       that no source breakpoint sets.
+     - ``make steps``
+   * - E2, E4 (drawing)
+     - Neighbouring trim tracks in the top cell's channel coupled 0.4 to
+       3.7 fF into each other.
+     - medium
+     - vss tracks between the trim inputs in the channel, tied to the vss
+       rail in the left margin; trim to trim now 0.04 fF at most.
+     - ``make shift-coupling``; thin_oxide_overshoot
+   * - Scan of both edges
+     - Scanning the enable edges too (item E2's fix) found nodes above vdd
+       in licta_ready (the copies' cascode nodes 0.45 V, o1 0.14 V, nd
+       0.10 V), licta_pdn (dp 0.10 V) and licta_shift (mg 0.36 V, op5
+       0.17 V, hpg, wb, good), and a3 in licta_ready 0.40 V below vss on the
+       disable edge.
+     - medium
+     - Dummies Dc1 and Dc2 gated by off take back the holds' charge on the
+       cascode nodes, and vs runs away from y1; Ho1 1 um, AP2 2 um, P3
+       0.3 um; Ha3 holds a3 from en_b; mg buffered and the band parted by
+       vss (failure note 30); the sign bit's gate a NAND and an inverter.
+     - node_overshoot: 0.092 V (off, slow_cold, -40 C, 3.6 V); licta_ready's
+       and licta_pdn's nodes at most 0.077 V in the disable runs made
+       while they were mended
+   * - Segment dip
+     - At a capture that turns trim switches off, R1's segment nodes fall
+       0.39 to 0.54 V below vss at every corner.
+     - medium
+     - Not mended. Slowing the switch gates with long output devices made
+       the gates' own stack nodes worse (failure note 29).
+     - node_below_vss, pending
+   * - Smaller findings
+     - The legs overshoot 10 to 21% about 210 ns after en; ready lags 40
+       to 55 ns on a 23 mV/ns fall; xready_a3 dipped 0.39 V; the datasheet
+       and README figures predated the trim; n2_narrow's comment and two
+       test names in the figure tests.
+     - low
+     - The datasheet states the overshoot (covered by ready) and the lag;
+       a3 is held (above); the README's results come from one CI run;
+       the patch says that leg_current_typ fails too (8.53 uA); the test
+       names are unique.
+     - README, datasheet sections 6, 7 and 13
+
+The review of the changed plan also found that the replica must be read bad
+at power-up with en tied high, which the first replica did not do (failure
+note 24). The trim pins' own change while disabled pulls the shifter nodes
+0.51 to 0.61 V below vss; no row holds it yet, and it stands on the pending
+list with the segment dip.

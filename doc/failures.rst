@@ -519,3 +519,30 @@ Fix: mg buffered by two inverters (mgd, mgdb) before the output gates, and
 the band drawn as vss, w, vss, wb, vss, mgd, vss, mgdb. mg then took
 0.18 fF from wb (``make shift-coupling``) and the shifter slice's worst node
 was good at 0.095 V.
+
+31 Time steps checked against 2 ns, and the CI budget
+=====================================================
+
+Seen in CI before this step: 3,158 s on 8 cores, about 14,300 core-seconds,
+because every transient without a largest step stepped at its 2 ns print
+step.
+
+Cause: ngspice caps the step at the print step when no largest step is
+given.
+
+Fix: every transient gives a largest step (10 ns with an enable edge,
+note 27; 40 ns in the disable bench; 50 ns in the detector's block
+samples; 0.02 of the period in the ripple bench; 5 ns around the ramp
+bench's dip, where ready's return had moved by 30 ns at 0.5 us), and the
+model bench holds its fitting cycles in one deck and its mirror fits in
+another. ``make steps`` reran the bias, drift, enable, ramp (before the
+5 ns around the dip), mismatch, operating, compliance, off, ripple and
+model benches at their rows' binding points with every largest step at
+2 ns: every judged figure stayed within 0.1% for a current, 0.01 points
+for a percent, 1 ns, 1 mV and 0.01 step (largest moves 0.00076 us of
+settle_us at slow_cold, -40 C, 3.0 V and 0.33 ns of ramp_ready_guard at
+fast_hot, 1 ms). The trim bench at slow_cold and fast_hot gave identical
+figures at 10 ns and 2 ns, and the carry bench at slow_cold 0.112867
+against 0.112874 step. The shift, disable and detector benches were not
+compared. CI on a clean clone of e0426da with an empty HOME then took
+1,326 s and 8,033 core-seconds.

@@ -57,74 +57,95 @@ pending list).
 
 ## 2 Results
 
-Every figure below comes from `signoff run signoff/licta.toml --only spec`
-(kind models) on the extracted netlist of the drawn top cell with the trim,
-at code 0 unless a row says otherwise, run before the first commit of the
-trim; pg_coupling comes from the same bench after the off strap of licta_core
-was moved, and block_area from `signoff run signoff/licta_layout.toml`. The
-corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and
-fast_hot (ff, 3.6 V, 125 C, bcs passives), with vdd12 at 1.2, 1.08 and
-1.32 V. The rows below the rule are the project's own, which tighten the
-specification's where the design review asked or judge the trim.
+Every figure below comes from one run of CI on a clean clone of commit
+e0426da with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
+signoff/licta.toml` on the extracted netlist of the drawn top cell, at code
+0 unless a row says otherwise, and `signoff run signoff/licta_layout.toml`
+for block_area. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives), with
+vdd12 at 1.2, 1.08 and 1.32 V. The rows below the rule are the project's
+own, which tighten the specification's where the design review asked or
+judge the trim and the level shifters.
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| leg_current_typ | 9.5 to 10.5 uA | 10.066 uA | tt | met, extracted |
+| leg_current_typ | 9.5 to 10.5 uA | 10.064 uA | tt | met, extracted |
 | leg_current_low | at least 6.5 uA | 8.130 uA | slow_cold, -40 C, 3.0 V | met, extracted |
-| leg_current_high | at most 13.5 uA | 12.667 uA | fast_hot, -40 C, 3.6 V | met, extracted |
+| leg_current_high | at most 13.5 uA | 12.661 uA | fast_hot, -40 C, 3.6 V | met, extracted |
 | leg_spread_low, leg_spread_high | 0.65 to 1.35 of typical | 0.808, 1.258 | | met, extracted |
-| drift_typ | at most 10% | 1.75% | tt, -40 to 125 C | met, extracted |
-| drift_typ_stretch | at most 5% | 1.75% | tt | met, extracted (stretch) |
+| drift_typ | at most 10% | 1.74% | tt, -40 to 125 C | met, extracted |
+| drift_typ_stretch | at most 5% | 1.74% | tt | met, extracted (stretch) |
 | leg_settle | at most 2 us | 0.405 us | slow_cold, -40 C, 3.6 V | met, extracted |
 | leg_settle_stretch | at most 0.5 us | 0.405 us | slow_cold, -40 C, 3.6 V | met, extracted (stretch) |
-| ready_time | at most 3 us | 0.955 us | slow_cold, -40 C, 3.0 V | met, extracted |
-| ready_guard | at least 0 ns | 50.7 ns | fast_hot, 125 C, 3.6 V | met, extracted |
+| ready_time | at most 3 us | 0.950 us | slow_cold, -40 C, 3.0 V | met, extracted |
+| ready_guard | at least 0 ns | 53.3 ns | fast_hot, 125 C, 3.6 V | met, extracted |
 | ramp_start | at least 6.5 uA | 8.130 uA | slow_cold, 10 us ramp | met, extracted |
-| leg_mismatch | within 3% (3 sigma) | 1.86% | tt, 40 fixed-seed samples | met, extracted |
-| off_current | at most 100 nA | 5.69 nA | fast_hot, 125 C | met, extracted |
-| on_current | at most 80 uA | 37.6 uA | tt | met, extracted |
+| leg_mismatch | within 3% (3 sigma) | -1.88% | tt, 40 fixed-seed samples | met, extracted |
+| off_current | at most 100 nA | 6.84 nA | fast_hot, 125 C | met, extracted |
+| on_current | at most 80 uA | 39.1 uA | tt | met, extracted |
 | core_loop_gain | at most 0.5 | 0.268 | fast_hot | met, extracted |
-| model_agreement | at most 3% | 0.23% | tt, 125 C (the one corner run after the model's R1 took the switches) | met at tt, model against extracted |
-| ready_guard_margin | at least 20 ns | 50.7 ns | fast_hot, 125 C, 3.6 V | met, extracted |
-| ramp_ready_guard | at least 0 ns | 81.8 ns | fast_hot, 1 ms ramp and dip | met, extracted |
-| mirror_headroom | at least 0.1 V | 0.392 V | slow_cold, 125 C, 3.0 V (operating bench alone) | met, extracted |
-| compliance | within 1% | 0.006% | fast_hot, 125 C, 3.6 V | met, extracted |
-| pg_coupling | at most 1 fF | 0.088 fF | extraction | met, extracted |
+| model_agreement | at most 3% | 0.36% | fast_hot, 125 C; 0.04 to 0.36% over all nine points | met, model against extracted |
+| ready_guard_margin | at least 20 ns | 53.3 ns | fast_hot, 125 C, 3.6 V | met, extracted |
+| ramp_ready_guard | at least 0 ns | 52.5 ns | fast_hot, 1 ms ramp and dip | met, extracted |
+| mirror_headroom | at least 0.1 V | 0.392 V | slow_cold, 125 C, 3.0 V | met, extracted |
+| compliance | within 1% | -0.006% | fast_hot, 125 C, 3.6 V | met, extracted |
+| pg_coupling | at most 1 fF | 0.099 fF | extraction | met, extracted |
 | leg_core_ratio | within 0.3% | -0.200% | slow_cold, -40 C, 3.0 V | met, extracted |
-| node_overshoot | at most 0.1 V | 0.66 V | fast_hot, 125 C, 3.6 V | missed, pending |
-| ripple_shift | within 0.1% | -0.002% | slow_cold, 1 MHz | met, extracted |
+| node_overshoot | at most 0.1 V | 0.092 V | slow_cold, -40 C, 3.6 V (both enable edges, codes 0 and -1) | met, extracted |
+| node_below_vss | at most 0.3 V | 0.540 V | slow_cold, -40 C, 3.6 V | missed, pending |
+| ripple_shift | within 0.1% | -0.001% | slow_cold, 1 MHz | met, extracted |
 | vdd12_off_current | at most 20 nA | 12.7 nA | fast_hot, 125 C | met, extracted |
-| trim_error | within 1% | 0.35% | slow_cold (code -17) | met, extracted |
-| trim_window | within 5% | -2.94% | fast_hot (code +28) | met, extracted |
-| trim_dnl | within 0.5 step | 0.13 step | slow_cold | met, schematic ladder through the shifters |
-| trim_monotonic | 1 | 1 | every corner | met |
-| trim_drift | within 0.3% | 0.50% | fast_hot (code +28) | missed, pending |
-| trim_dnl_mismatch | within 0.5 step | -0.26 step | tt, 20 samples | met, schematic ladder |
-| trim_monotonic_mismatch | 1 | 1 | tt, 20 samples | met, schematic ladder |
-| shift_absent, shift_late, shift_hold | within 0.1% | 0.000% | every corner | met, extracted |
-| shift_next | at least 10% | 18.8% | slow_cold | met, extracted |
-| shift_vdd_current | at most 10 nA | 0.85 nA | fast_hot | met, schematic block |
-| block_area | at most 15,000 um2 | 45,870 um2 | drawing | missed, pending |
+| trim_error | within 1% | 0.53% | slow_cold (code -17) | met, extracted |
+| trim_window | within 5% | -2.85% | fast_hot | met, extracted |
+| trim_dnl | within 0.5 step | 0.121 step | slow_cold | met, schematic R1 string behind licta_shift |
+| trim_monotonic | 1 | 1 | every corner | met, schematic |
+| trim_drift | within 0.3% | -0.054% | fast_hot | met, extracted |
+| trim_dnl_extracted | within 0.5 step | 0.113 step | slow_cold | met, extracted carries |
+| trim_dnl_mismatch | within 0.5 step | -0.276 step | tt, 20 samples | met, schematic R1 string |
+| trim_monotonic_mismatch | 1 | 1 | tt, 20 samples | met, schematic R1 string |
+| shift_absent, shift_late, shift_hold, shift_race | within 0.1% | 0.000% | every corner | met, extracted |
+| shift_next | at least 10% | 18.3% | fast_hot | met, extracted |
+| thin_oxide_overshoot | at most 0.1 V | 0.067 V | slow_cold | met, extracted |
+| shift_vdd_current | at most 10 nA | 0.85 nA | fast_hot | met, schematic licta_shift |
+| good_above_shifters | at least 10 mV | 27.8 mV | slow_cold, 3.0 V | met, extracted less 4.5 sigma of 20 schematic samples |
+| good_below_vdd12 | at least 10 mV | 74.8 mV | slow_cold, 3.6 V | met, extracted less 4.5 sigma of 20 schematic samples |
+| capture_absent, capture_coded | 0 bits | 0 bits | slow_cold, 3.6 V, 20 samples | met, schematic licta_shift |
+| block_area | at most 15,000 um2 | 49,361 um2 | drawing | missed, pending |
 
 The trim search (benches/trim_bench.tcl) reads DNL and monotonicity from the
 schematic's licta_shift and R1 string, every code captured through the pins
 and the latch, and from R1 alone with its gates driven in the mismatch
-samples. It then runs the extracted cell untrimmed, at the three codes around
-the ladder's prediction and at the chosen code over supply and temperature.
-The step is 0.96% of R1. The shift bench (benches/shift_bench.tcl) runs the
-extracted cell through a power-up with vdd12 20 us late, a code change while
-enabled, the next enable edge and an enable edge with vdd12 off. The drawn
-checks of signoff/licta_layout.toml found zero DRC errors and an LVS match
-on all seven cells, and `make antenna` (the kit's antenna deck, one thread)
-reports no item. The planted faults are R1's unit lengths swapped (caught by
-leg_current_typ), N2 drawn at half the width of N1 (model_agreement), a vdd
-via left out of the top cell (LVS) and two level-shifter outputs crossed in
-licta_shift (trim_dnl).
+samples. It then runs the extracted cell untrimmed, at the three codes
+around the ladder's prediction and at the chosen code over supply and
+temperature. The carry bench (benches/carry_bench.tcl) runs the extracted
+cell at each bit's carry. The shift bench runs the extracted cell through a
+power-up with vdd12 20 us late, a code change while enabled with the pins
+swinging against their neighbours in 0.2 ns, the next enable edge, an enable
+edge with vdd12 off, and a second power-up with vdd12 crossing the
+detector's band as the capture window closes. The detector bench ramps
+vdd12 slowly into the extracted cell, sets the replica's flip against the
+six shifters' and 1.08 V, and repeats both on 20 mismatch samples of the
+schematic licta_shift, with a capture at vdd12 off and one at code -22. The
+drawn checks of signoff/licta_layout.toml found zero DRC errors and an LVS
+match on all seven cells. The planted faults are R1's unit lengths swapped
+(caught by leg_current_typ), N2 drawn at half the width of N1
+(model_agreement), a vdd via left out of the top cell (LVS), two
+level-shifter outputs crossed in licta_shift and one trim segment drawn
+0.95% long in the drawing alone (both trim_dnl_extracted); the same run
+caught all five.
+
+The CI run took 1,326 s on 8 cores and 8,033 core-seconds (7,983 s user and
+50 s system, `/usr/bin/time` around `.ci/run`), within the budget of 9,600.
+`make steps` compared the bias, drift, enable, ramp, mismatch, operating,
+compliance, off, ripple and model benches at their rows' binding points
+with the same runs at a 2 ns largest step, every figure within its
+tolerance (doc/failures.rst, note 31); its lines for the trim, carry, shift,
+disable and detector benches were not run yet, nor the ramp bench's since
+its step around the dip was held to 5 ns.
 
 What is not met or not built yet stands in signoff/pending, which `make
-test` prints: node_overshoot, trim_drift, block_area and the items of the
-next steps (trim register, 1.2 V leg, the model and datasheet of the trimmed
-circuit).
+test` prints: node_below_vss, block_area and the items of the next steps
+(trim register, 1.2 V leg, the model and datasheet of the trimmed circuit).
 
 ## 3 Set-up
 
@@ -203,8 +224,6 @@ Licta needs the tools below, all found on PATH, and the IHP SG13G2 kit in
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off.
-.ci/run installs what a fresh machine lacks and runs `make test`. With the
-trim drawn, both configurations end in `SIGNOFF OPEN`, with the missed rows
-and the parts not built yet on the pending list. The spec check of
-signoff/licta.toml alone took 20 minutes and 8,200 core-seconds on 8 cores
-before the first commit of the trim.
+.ci/run installs what a fresh machine lacks and runs `make test`. Both
+configurations end in `SIGNOFF OPEN` today, signoff/licta.toml on
+node_below_vss and signoff/licta_layout.toml on block_area.
