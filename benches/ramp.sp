@@ -15,9 +15,9 @@ Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 0 0 0 0 0 0 licta
 * the largest step follows the ramp: a 1 ms ramp at 1 ns would be a million steps
 .tran {tramp/2000} {tramp+32u} 0 {min(tramp/500, 0.5u)}
 
-* From 1 us before the dip, breakpoints every 10 ns hold the step to the
+* From the end of the ramp, breakpoints every 5 ns hold the step to the
 * enable bench's: at 0.5 us ready's return after the dip moved by 30 ns.
-Vtick   tick 0 pulse(0 1 {tdip-1u} 5n 5n 0 10n)
+Vtick   tick 0 pulse(0 1 {tramp} 5n 5n 0 10n)
 Rtick   tick 0 1k
 .save v(vdd) v(ready) i(v.xload0.vsense) i(v.xload1.vsense) i(v.xload2.vsense) i(v.xload3.vsense)
 

@@ -505,10 +505,11 @@ with an empty HOME), on the extracted cell.
      - high
      - Every transient gives a largest step: 10 ns where an enable edge
        starts the core (Q1 stopped at 20 to 50 ns, failure note 27),
-       40 to 100 ns where the circuit is settled, 0.02 of the period in the
-       ripple bench. ``make steps`` reruns each row's binding point at a
-       2 ns step and compares by unit. The model bench no longer repeats
-       its fits.
+       40 ns in the disable bench, 50 ns in the detector's block samples,
+       0.02 of the period in the ripple bench, 5 ns after the ramp in the
+       ramp bench. ``make steps`` reruns each row's binding point at a
+       2 ns step and compares by unit (failure note 31). The model bench
+       merges its fit decks.
      - ``make steps``; CI 8,033 core-seconds against 9,600
    * - E2
      - Shifter nodes rose 0.6 V above vdd on every disable edge, coupled

@@ -532,17 +532,17 @@ given.
 
 Fix: every transient gives a largest step (10 ns with an enable edge,
 note 27; 40 ns in the disable bench; 50 ns in the detector's block
-samples; 0.02 of the period in the ripple bench; 5 ns around the ramp
-bench's dip, where ready's return had moved by 30 ns at 0.5 us), and the
-model bench holds its fitting cycles in one deck and its mirror fits in
-another. ``make steps`` reran the bias, drift, enable, ramp (before the
-5 ns around the dip), mismatch, operating, compliance, off, ripple and
-model benches at their rows' binding points with every largest step at
-2 ns: every judged figure stayed within 0.1% for a current, 0.01 points
-for a percent, 1 ns, 1 mV and 0.01 step (largest moves 0.00076 us of
-settle_us at slow_cold, -40 C, 3.0 V and 0.33 ns of ramp_ready_guard at
-fast_hot, 1 ms). The trim bench at slow_cold and fast_hot gave identical
-figures at 10 ns and 2 ns, and the carry bench at slow_cold 0.112867
-against 0.112874 step. The shift, disable and detector benches were not
-compared. CI on a clean clone of e0426da with an empty HOME then took
-1,326 s and 8,033 core-seconds.
+samples; 0.02 of the period in the ripple bench; 5 ns from the end of the
+ramp in the ramp bench), and the model bench holds its fitting cycles in one
+deck and its mirror fits in another. ``make steps`` reran every bench's rows
+at their binding points with every largest step at 2 ns. Every judged figure
+stayed within 0.1% for a current, 0.01 points for a percent, 1 ns, 1 mV and
+0.01 step (largest moves: 0.95 mV of good_above_shifters at slow_cold,
+3.0 V; 0.00076 us of settle_us at slow_cold, -40 C, 3.0 V), except the ramp
+bench's ready_guard at fast_hot after a 1 ms ramp: 52.5 ns against 82.0 ns,
+because the 0.5 us step after the ramp moved ready's return after the dip.
+With breakpoints every 5 ns from the end of the ramp it reads 81.6 ns; the
+2 ns run was made before that change, and breakpoints add nothing at a
+2 ns step. CI on a clean clone of e0426da with an empty HOME, before the
+ramp change, took 1,326 s and 8,033 core-seconds; the change added about
+2 s a ramp run.
