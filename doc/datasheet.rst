@@ -266,7 +266,7 @@ sink resistor is switched off. Every node has a defined level, and no DC
 path crosses the supply. The disabled supply current falls slowly after the
 disable edge, so the off bench takes it from 24 to 34 us after the edge.
 The next table gives both supplies' currents with en low, from the off bench
-in the CI run of e0426da (clean clone, extracted cell, trim pins low).
+in the CI run of c9c7ee2 (clean clone, extracted cell, trim pins low).
 
 .. list-table::
    :header-rows: 1
@@ -581,7 +581,7 @@ half the width of N1 moves the circuit by 15 to 28% and not the model
 
 The top cell licta measures 503.7 um by 98.0 um (49,361 um2 as drawn) in
 its LEF abstract (build/lef/licta.lef, written from the GDS by ``make lef``,
-CI run of e0426da). The six leaves sit in one row on a common vss rail, and
+CI run of c9c7ee2). The six leaves sit in one row on a common vss rail, and
 the nets between them run in a channel above the row, with vss tracks
 between the trim inputs. The pin positions below were read from an earlier
 abstract and move with the compact floorplan of the next release. pg, ng and pc run on Metal4 between vss tracks over a

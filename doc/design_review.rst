@@ -487,7 +487,7 @@ reader of the benches and documents against CI's output, and with cases on
 the extracted cell that the benches did not hold; one more reader took the
 changed plan (time steps, detector, thin oxide). Each item below gives its
 failing case and what now covers it. Unless named otherwise, each figure is
-from the CI run named in the README's results (a clean clone of e0426da
+from the CI run named in the README's results (a clean clone of c9c7ee2
 with an empty HOME), on the extracted cell.
 
 .. list-table::

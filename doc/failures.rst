@@ -543,6 +543,6 @@ bench's ready_guard at fast_hot after a 1 ms ramp: 52.5 ns against 82.0 ns,
 because the 0.5 us step after the ramp moved ready's return after the dip.
 With breakpoints every 5 ns from the end of the ramp it reads 81.6 ns; the
 2 ns run was made before that change, and breakpoints add nothing at a
-2 ns step. CI on a clean clone of e0426da with an empty HOME, before the
-ramp change, took 1,326 s and 8,033 core-seconds; the change added about
-2 s a ramp run.
+2 ns step. CI on a clean clone with an empty HOME took 1,326 s and 8,033
+core-seconds at e0426da, before the ramp change, and 1,506 s and 8,988
+core-seconds at c9c7ee2, after it.

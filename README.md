@@ -58,7 +58,7 @@ pending list).
 ## 2 Results
 
 Every figure below comes from one run of CI on a clean clone of commit
-e0426da with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
+c9c7ee2 with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
 signoff/licta.toml` on the extracted netlist of the drawn top cell, at code
 0 unless a row says otherwise, and `signoff run signoff/licta_layout.toml`
 for block_area. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
@@ -86,7 +86,7 @@ judge the trim and the level shifters.
 | core_loop_gain | at most 0.5 | 0.268 | fast_hot | met, extracted |
 | model_agreement | at most 3% | 0.36% | fast_hot, 125 C; 0.04 to 0.36% over all nine points | met, model against extracted |
 | ready_guard_margin | at least 20 ns | 53.3 ns | fast_hot, 125 C, 3.6 V | met, extracted |
-| ramp_ready_guard | at least 0 ns | 81.6 ns | fast_hot, 1 ms ramp and dip (ramp bench rerun after the step fix below) | met, extracted |
+| ramp_ready_guard | at least 0 ns | 81.6 ns | fast_hot, 1 ms ramp and dip | met, extracted |
 | mirror_headroom | at least 0.1 V | 0.392 V | slow_cold, 125 C, 3.0 V | met, extracted |
 | compliance | within 1% | -0.006% | fast_hot, 125 C, 3.6 V | met, extracted |
 | pg_coupling | at most 1 fF | 0.099 fF | extraction | met, extracted |
@@ -134,14 +134,13 @@ level-shifter outputs crossed in licta_shift and one trim segment drawn
 0.95% long in the drawing alone (both trim_dnl_extracted); the same run
 caught all five.
 
-The CI run took 1,326 s on 8 cores and 8,033 core-seconds (7,983 s user and
-50 s system, `/usr/bin/time` around `.ci/run`), within the budget of 9,600.
+The CI run took 1,506 s on 8 cores and 8,988 core-seconds (8,933 s user and
+55 s system, `/usr/bin/time` around `.ci/run`), within the budget of 9,600.
 `make steps` compared every bench's rows at their binding points with the
 same runs at a 2 ns largest step (doc/failures.rst, note 31). It found the
 ramp bench's ready_guard at fast_hot after a 1 ms ramp 52.5 ns against
 82.0 ns at 2 ns, so the ramp bench now holds its step to 5 ns from the end
-of the ramp (81.6 ns, `signoff sim signoff/licta.toml ramp` after that
-change, every other ramp figure unchanged); every other figure was within
+of the ramp (81.6 ns in the CI run above); every other figure was within
 its tolerance.
 
 What is not met or not built yet stands in signoff/pending, which `make
