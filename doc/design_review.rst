@@ -510,7 +510,7 @@ with an empty HOME), on the extracted cell.
        ramp bench. ``make steps`` reruns each row's binding point at a
        2 ns step and compares by unit (failure note 31). The model bench
        merges its fit decks.
-     - ``make steps``; CI 8,033 core-seconds against 9,600
+     - ``make steps``; CI 8,988 core-seconds against 9,600
    * - E2
      - Shifter nodes rose 0.6 V above vdd on every disable edge, coupled
        from the detector's outputs.
