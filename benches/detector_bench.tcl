@@ -67,12 +67,12 @@ proc ::licta::detector_bench::block {} {
     set circuit [::licta::netlist::subckt $circuits licta_shift]
     set kept {}
     foreach words [dict get $circuit lines] {
-        if {[regexp -nocase {^xm((lp|ln|pa|pb|na|nb|gp|gn)[0-5]|ra|rb|rn|re|rp|rk|ru|ip1|in1)$} [lindex $words 0]]} {
+        if {[regexp -nocase {^xm((lp|ln|pa|pb|na|nb|nh|gp|gn)[0-5]|ra|rb|rn|re|rp|rk|ru|ip1|in1)$} [lindex $words 0]]} {
             lappend kept $words
         }
     }
-    if {[llength $kept] != 57} {
-        error "expected 57 shifter and replica devices in licta_shift, found [llength $kept]"
+    if {[llength $kept] != 63} {
+        error "expected 63 shifter and replica devices in licta_shift, found [llength $kept]"
     }
     dict set circuit lines $kept
     set body [concat [list [::licta::netlist::text $circuit licta_flips]] $lines [list \
@@ -83,17 +83,20 @@ proc ::licta::detector_bench::block {} {
     return [list [join $body \n] $probes]
 }
 
-# the whole licta_shift from the schematic, preset and captured twice:
-# first with vdd12 at 0 V and the pins low, then with vdd12 at the corner's
-# level and the pins at code -22; the window stays open 150 ns each time
+# the whole licta_shift from the schematic, powered up from 0 V in 0.2 us,
+# preset and captured twice: first with vdd12 at 0 V since power-up and the
+# pins low, then with vdd12 at the corner's level and the pins at code -22;
+# the window stays open 150 ns each time. With vdd12 at 0 V each shifter
+# has two held states, so an operating point at full vdd has no unique
+# answer; the ramp lets the circuit choose, as at a chip's power-up
 proc ::licta::detector_bench::capture {} {
     set circuits [::licta::netlist::read [file join $::licta::command::root build netlist licta.spice]]
     set lines [list [::licta::netlist::text [::licta::netlist::subckt $circuits licta_shift] licta_shift] \
-        "Vdd     vdd   0 {vdd}" \
+        "Vdd     vdd   0 pwl(0 0 0.2u {vdd})" \
         "Vdd12   supply12 0 pwl(0 0 1.2u 0 1.3u {vdd12})" \
         "Rdd12   supply12 vdd12 10" \
         "Cdd12   vdd12 0 1p" \
-        "Venb    en_b 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0 1.0u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0)" \
+        "Venb    en_b 0 pwl(0 0 0.2u {vdd} 0.5u {vdd} 0.501u 0 1.0u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0)" \
         "Veni    en_i 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.0u {vdd} 1.001u 0 1.5u 0 1.501u {vdd})" \
         "Vstart  started 0 pwl(0 0 0.65u 0 0.651u {vdd} 1.0u {vdd} 1.2u 0 1.65u 0 1.651u {vdd})"]
     foreach bit {0 1 2 3 4 5} level [::licta::trim::bits -22] {

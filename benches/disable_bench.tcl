@@ -14,12 +14,15 @@ proc ::licta::disable_bench::indices {items} {
 
 # licta enabled at 1 us and 12 us for 5 us each, code 0 on the first edge
 # pair and -1 on the second, so every trim bit is scanned in both states;
-# the pins move at 10.5 us while disabled, apart from the edges
+# the pins move at 10.5 us while disabled, apart from the edges. vdd12 has the
+# 1 pF of the chip's wiring: without it the node was stiff, and the run at
+# fast_hot, 125 C stopped on vdd12 after the code -1 edge (failure note 32)
 proc ::licta::disable_bench::stimulus {} {
     set lines [list \
         "Vdd     vdd   0 {vdd}" \
         "Vdd12   supply12 0 {vdd12}" \
         "Rdd12   supply12 vdd12 10" \
+        "Cdd12   vdd12 0 1p" \
         "Ven     drive 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 12u 0 12.001u {vdd} 17u {vdd} 17.001u 0)" \
         "Rsource drive en 1k" \
         "Vcode   code  0 pwl(0 0 10.5u 0 10.501u {vdd12})"]

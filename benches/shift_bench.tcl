@@ -91,7 +91,10 @@ proc ::licta::shift_bench::probe {net} {
 }
 
 # licta_shift alone with vdd12 off, enabled, from the schematic; the
-# cross-coupled pairs (Mpa, Mpb) draw from their own source
+# cross-coupled pairs (Mpa, Mpb) draw from their own source. vdd rises from
+# 0 V, so each pair takes the state that its circuit gives at power-up: an
+# operating point at full vdd has two held states and an unstable one
+# between them to land on (failure note 32)
 proc ::licta::shift_bench::block {} {
     set circuits [::licta::netlist::read [file join $::licta::command::root build netlist licta.spice]]
     set circuit [::licta::netlist::subckt $circuits licta_shift]
@@ -111,12 +114,13 @@ proc ::licta::shift_bench::block {} {
     dict set circuit ports [concat [dict get $circuit ports] vshift]
     set shift [::licta::netlist::text $circuit licta_shift_split]
     return [join [list $shift \
-        "Vdd    vdd    0 {vdd}" \
-        "Vshift vshift 0 {vdd}" \
+        "Vdd    vdd    0 pwl(0 0 1u {vdd})" \
+        "Vshift vshift 0 pwl(0 0 1u {vdd})" \
         "Vdd12  vdd12  0 0" \
-        "Ven    en_i   0 {vdd}" \
+        "Ven    en_i   0 pwl(0 0 1u {vdd})" \
         "Xshift vdd 0 vdd12 0 en_i 0 0 0 0 0 0 0 tb0 tb1 tb2 tb3 tb4 tb5 vshift licta_shift_split" \
-        ".control" "op" "let supply = -i(vshift)" "echo \"supply \$&supply\" > block.txt" ".endc"] \n]
+        ".control" "save i(vshift)" "tran 1n 6u 0 10n" "meas tran drawn avg i(vshift) from=5u to=6u" \
+        "let supply = -drawn" "echo \"supply \$&supply\" > block.txt" ".endc"] \n]
 }
 
 ::licta::command::report {

@@ -606,6 +606,12 @@ with an empty HOME), on the extracted cell.
        the patch says that leg_current_typ fails too (8.53 uA); the test
        names are unique.
      - README, datasheet sections 6, 7 and 13
+   * - vdd12 absent
+     - vdd12 off from power-up left every shifter unresolved: 41 to 118 uA
+       disabled.
+     - high
+     - Mnh holds each shifter at code 0; Mrn narrowed (failure note 32).
+     - absent_off_current, absent_on_current
 
 The review of the changed plan also found that the replica must be read bad
 at power-up with en tied high, which the first replica did not do (failure

@@ -546,3 +546,43 @@ With breakpoints every 5 ns from the end of the ramp it reads 81.6 ns; the
 2 ns step. CI on a clean clone with an empty HOME took 1,326 s and 8,033
 core-seconds at e0426da, before the ramp change, and 1,506 s and 8,988
 core-seconds at c9c7ee2, after it.
+
+32 Supply current while vdd12 was absent from power-up
+======================================================
+
+Seen in the absent benches on the extracted cell (``signoff sim
+signoff/licta.toml absent absent_on``, before the fix): with en low after a
+10 us vdd ramp and vdd12 held at 0 V, 51.5 to 118 uA at tt and 40.8 to
+95.7 uA at slow_cold over 3.0 and 3.6 V and -40 to 125 C, against 100 nA;
+with en high, 109.9 uA less the legs at tt, against 80 uA. The off bench
+and vdd12_off_current run with vdd12 up from the start, and the shift
+bench's pair current came from an operating point, so none showed it.
+
+Cause: with vdd12 at 0 V and the pins low, both pull-downs of each level
+shifter are off (Mna's gate is the pin, Mnb's the unpowered thin-oxide
+inverter's output). Nothing resolved the cross-coupled pair, sb settled
+between the rails, and the inverter on sb conducted from vdd to vss.
+
+Fix: Mnh (0.3/2 um, drain s, gate sb) in each shifter holds s low, and so
+code 0, whenever neither pull-down acts. It is off once Mna pulls sb low,
+so it adds no static path at any code or enable state. Then 0.013 to
+9.16 nA disabled (fast_hot, 125 C, 3.6 V) and 36.1 uA enabled, in the
+same benches. Three more changes followed it:
+
+- Mnh is the replica's keeper Mrk, so each shifter now flips only once sb
+  is near Mnh's threshold, about 30 mV of vdd12 later than before, and
+  good_above_shifters read -5.7 mV (slow_cold, 3.0 V, detector bench). Mrn
+  narrowed from 2 to 1.6 um moves the replica's flip after them: 21.0 mV,
+  with good_below_vdd12 36.3 mV (1.0 um moved it 106 mV, and the replica
+  never flipped at slow_cold, 3.6 V).
+- The slower replica leaves the good latch holding bad for about 4 ns after
+  each enable edge, and mg's return kicked mgb 0.108 V above vdd through
+  1.3 fF of wiring (disable bench, slow_cold, -40 C, 3.6 V). The good
+  latch's inverter now gives mgb on its far side and mgb runs a track
+  higher: 0.55 fF, and mgb stays below the worst node.
+- With vdd12 at 0 V each pair has two held states and an unstable one, and
+  operating points landed on or failed near it: a detector capture deck's
+  operating point failed, and the shift bench's pair current read 7.0 uA
+  at fast_hot. Both decks now power up from 0 V, as a chip does. The
+  disable bench, whose run at fast_hot, 125 C then stopped on vdd12, and
+  the absent benches give vdd12 the 1 pF of the chip's wiring.

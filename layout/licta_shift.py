@@ -33,7 +33,10 @@ SHIELDS = ("vss", "clock", "shield", "split")
 
 COLUMN  = 0.5                # vss column between slices
 PITCH   = 1.5                # latch column pitch
-LATCH_X = 5.5                # first latch column within a bit slice
+HOLD    = 3.6                # s hold column, right of the shifter pair
+HOLD_L  = 2.0                # its channel, as the replica keeper Mrk's
+BUFFER  = HOLD + HOLD_L + 0.9
+LATCH_X = BUFFER + 1.9       # first latch column within a bit slice
 HV_N, HV_P, LV_N, LV_P = "nmosHV", "pmosHV", "nmos", "pmos"
 
 cell = kit.Cell("licta_shift")
@@ -220,13 +223,19 @@ def buffer(x, nmos, pmos):
 # --------------------------------------------------------------------------
 # Latch: transmission gate, inverter and clocked keeper in four columns
 # --------------------------------------------------------------------------
-def latch(x, k, d, m, mb, hp, hn):
-    """Columns 2 to 5 of a slice; returns the x of the m and mb contacts."""
+def latch(x, k, d, m, mb, hp, hn, mb_y=TRACK["mb"], apart=False):
+    """Columns 2 to 5 of a slice; returns the x of the m and mb contacts.
+
+    The good latch raises mb's track to mb_y and, with apart, turns the
+    inverter so that mb leaves on its far side from m's drain strip."""
     c2, c3, c4, c5 = (x + PITCH * i for i in range(4))
     column(c2, (f"Mtn{k}", 0.5, 0.6, d, m), (f"Mhq{k}", 0.3, 0.5, m, hp))
     column(c3, (f"Mhn{k}", 0.3, 0.6, "vss", hn), (f"Mhp{k}", 0.3, 0.5, hp, "vdd"))
     column(c4, (f"Mhm{k}", 0.3, 0.6, hn, m), (f"Mtp{k}", 0.5, 0.5, d, m))
-    column(c5, (f"Mkn{k}", 0.5, 0.6, mb, "vss"), (f"Mkp{k}", 0.5, 0.5, mb, "vdd"))
+    if apart:
+        column(c5, (f"Mkn{k}", 0.5, 0.6, "vss", mb), (f"Mkp{k}", 0.5, 0.5, "vdd", mb))
+    else:
+        column(c5, (f"Mkn{k}", 0.5, 0.6, mb, "vss"), (f"Mkp{k}", 0.5, 0.5, mb, "vdd"))
 
     # bridges of hp and hn
     n_bridge(right(c3, 0.6), left(c4))
@@ -250,9 +259,14 @@ def latch(x, k, d, m, mb, hp, hn):
     contact(c5 + 0.59, TRACK["m"])
 
     # mb: inverter output N to P, and the keeper's gate
-    strip(left(c5), N_Y + 0.5, P_Y)
-    via1(left(c5), TRACK["mb"])
-    contact(c3 + 0.59, TRACK["mb"])
+    if apart:
+        m1(right(c5, 0.6) - 0.08, N_Y + 0.5, right(c5, 0.6) + 0.08, P_Y - 0.2)
+        m1(right(c5, 0.5) - 0.08, P_Y - 0.3, right(c5, 0.6) + 0.08, P_Y + 0.1)
+        via1(right(c5, 0.6), mb_y)
+    else:
+        strip(left(c5), N_Y + 0.5, P_Y)
+        via1(left(c5), mb_y)
+    contact(c3 + 0.59, mb_y)
 
     # clocks from the band
     band_drop("w", *top_contact(c2, P_Y + 0.3))
@@ -296,13 +310,22 @@ def bit_slice(x, k):
     contact(x + 2.45, 6.2)
 
     shifter_core(x, (f"Mna{k}", 2.0, 0.6, 0.32, "vss"), (f"Mnb{k}", 2.0, 0.6, 1.81, "vss"),
-                 (f"Mpa{k}", 0.3, 2.0), (f"Mpb{k}", 0.3, 2.0), sb, s, sb)
-    buffer(x + 3.6, (f"Mgn{k}", 0.3, 0.6, "vss", d), (f"Mgp{k}", 0.3, 0.5, "vdd", d))
+                 (f"Mpa{k}", 0.3, 2.0), (f"Mpb{k}", 0.3, 2.0), sb, s, sb, reach=BUFFER + 0.59)
+
+    # Mnh, s held low by sb: its gate on the sb track, its drain joined to
+    # Mnb's by a bridge below the row, its source down to the strap
+    hold = x + HOLD
+    mos(f"Mnh{k}", HV_N, 0.3, HOLD_L, hold, N_Y)
+    poly(hold + 0.34, N_Y + 0.3, hold + 0.84, 9.91)
+    contact(hold + 0.59, 9.75)
+    n_bridge(right(x + 1.81, 0.6), left(hold))
+    strip(right(hold, HOLD_L), STRAP[0], N_Y)
+    buffer(x + BUFFER, (f"Mgn{k}", 0.3, 0.6, "vss", d), (f"Mgp{k}", 0.3, 0.5, "vdd", d))
 
     # vss lane parts the shifter from the latch; d passes under it on Metal1
-    m2(x + 5.08, 1.0, x + 5.28, SHIELD_TOP)
+    m2(x + LATCH_X - 0.42, 1.0, x + LATCH_X - 0.22, SHIELD_TOP)
     latch_x = x + LATCH_X
-    n_bridge(right(x + 3.6, 0.6), left(latch_x))
+    n_bridge(right(x + BUFFER, 0.6), left(latch_x))
     m_contact, _ = latch(latch_x, k, d, m, mb, f"hp{k}", f"hn{k}")
 
     # output gate in columns 6 and 7, tb up its own lane
@@ -374,7 +397,7 @@ def detector_slice(x):
     mos("Mre", HV_N, 2.0, 0.6, core - 1.6, N_Y)
     strip(left(core - 1.6), STRAP[0], N_Y)
     n_bridge(right(core - 1.6, 0.6), left(core + 0.32))
-    shifter_core(core, ("Mrn", 2.0, 0.6, 0.32, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
+    shifter_core(core, ("Mrn", 1.6, 0.6, 0.32, "rn"), ("Mrp", 0.5, 0.6, 1.81, "vss"),
                  ("Mra", 0.3, 2.0), ("Mrb", 0.3, 2.0), "rx", "ry", "ry", reach=e + 0.59 - core)
 
     # Mrk: drain up to ry, gate from rx below the ry run to the buffer
@@ -426,17 +449,21 @@ def detector_slice(x):
     m1(right(f, 0.6) + 0.12, N_Y + 0.4, right(f, 0.6) + 0.28, P_Y - 0.2)
     m1(right(f, 0.5) - 0.08, P_Y - 0.3, right(f, 0.6) + 0.28, P_Y + 0.1)
 
-    # good latch, the bit latch with good in; mg and mgb stay local
+    # good latch, the bit latch with good in; mg and mgb stay local. mgb
+    # leaves its inverter on the side away from mg and runs a track higher
+    # than in the bits, 1 um from mg, whose rise after the replica's preset
+    # would otherwise kick it above vdd
     latch_x = e + 3.4
     n_bridge(right(f, 0.6), left(latch_x))
-    mg_contact, mgb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng")
+    mgb_y = TRACK["mb"] + 0.5
+    mg_contact, mgb_contact = latch(latch_x, "g", "good", "mg", "mgb", "hpg", "hng", mb_y=mgb_y, apart=True)
     track(TRACK["m"], left(latch_x), mg_contact)
 
     # buffer: mgd from mgb, out to the band
     g = latch_x + 4 * PITCH
     buffer(g, ("Mdn1", 0.5, 0.6, "vss", "mgd"), ("Mdp1", 1.0, 0.5, "vdd", "mgd"))
-    track(TRACK["mb"], mgb_contact, g + 0.59)
-    contact(g + 0.59, TRACK["mb"])
+    track(mgb_y, mgb_contact, g + 0.59)
+    contact(g + 0.59, mgb_y)
     via1(right(g, 0.6), 10.5)
     band_drop("mgd", right(g, 0.6), 10.5)
     return core, g + 1.28

@@ -37,7 +37,7 @@ top cell licta.
 | Cell | Function |
 |---|---|
 | licta_core | Q1, the N1/N2 and P1/P2 pairs and R1 with six trim segments and their switches; 10 uA in each arm at code 0 |
-| licta_shift | six level shifters from vdd12 in bit slices, a replica of one shifter pair that says vdd12 is good, and latches that take the code and good from the enable edge to the kick's release; code 0 is selected after the latches |
+| licta_shift | six level shifters from vdd12 in bit slices, each held at code 0 while vdd12 is absent, a replica of one shifter pair that says vdd12 is good, and latches that take the code and good from the enable edge to the kick's release; code 0 is selected after the latches |
 | licta_startup | kick into ng until a pg copy charges Ck; gives started |
 | licta_pdn | enable inverters, the RC clamp delay, pg and ng clamps |
 | licta_mirror | four cascoded legs, each two of P2's units, the quarter-current replica bias pc, holds on the leg nodes |
@@ -170,8 +170,8 @@ targets.
 | `make shift-coupling` | the extracted coupling into licta_shift's weakly held nodes, the good latch and between the trim inputs |
 
 One bench at one corner runs as `signoff sim signoff/licta.toml BENCH --corner tt`.
-The plain decks in benches/ are bias, drift, enable, ramp, compliance, off
-and ripple. loop, mismatch, operating, coupling, disable, trim, carry, shift
+The plain decks in benches/ are bias, drift, enable, ramp, compliance, off,
+absent, absent_on and ripple. loop, mismatch, operating, coupling, disable, trim, carry, shift
 and detector are command benches beside them that read the flat extracted
 licta, because they reach inner nodes or devices (the core loop, the ammeter
 at R1, the leg mirror's vdsat and the comparator sink, the coupling
