@@ -118,13 +118,18 @@ signoff: netlist layout pex lef model
 	signoff run $(LAYOUT_CONFIG)
 
 # SIGNOFF FAIL and ERROR exit non-zero; OPEN is accepted with the pending list
-# shown. Both configurations run even when the first fails.
+# shown. Both configurations run even when the first fails. signoff runs on
+# TEST_CORES: with more runs at once each takes more CPU time (the absent
+# bench at tt, six points: 73.5 s of user time at six at once, 62.0 s one
+# at a time), and CI's budget counts CPU time.
+TEST_CORES ?= 4
+
 test: netlist layout pex lef model
 	tclsh tests/all.tcl
 	@mkdir -p build
 	@status=0; for config in $(CONFIG) $(LAYOUT_CONFIG); do \
 		log=build/$$(basename $$config .toml).log; \
-		signoff run $$config | tee $$log; \
+		signoff run -j $(TEST_CORES) $$config | tee $$log; \
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \

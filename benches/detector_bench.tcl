@@ -67,12 +67,12 @@ proc ::licta::detector_bench::block {} {
     set circuit [::licta::netlist::subckt $circuits licta_shift]
     set kept {}
     foreach words [dict get $circuit lines] {
-        if {[regexp -nocase {^xm((lp|ln|pa|pb|na|nb|nh|gp|gn)[0-5]|ra|rb|rn|re|rp|rk|ru|ip1|in1)$} [lindex $words 0]]} {
+        if {[regexp -nocase {^xm((lp|ln|pa|pb|na|nb|nh|nk|gp|gn)[0-5]|ra|rb|rn|re|rp|rk|ru|ip1|in1)$} [lindex $words 0]]} {
             lappend kept $words
         }
     }
-    if {[llength $kept] != 63} {
-        error "expected 63 shifter and replica devices in licta_shift, found [llength $kept]"
+    if {[llength $kept] != 69} {
+        error "expected 69 shifter and replica devices in licta_shift, found [llength $kept]"
     }
     dict set circuit lines $kept
     set body [concat [list [::licta::netlist::text $circuit licta_flips]] $lines [list \

@@ -43,9 +43,10 @@ proc ::licta::disable_bench::stimulus {} {
     set lines [list ".control" "save v(vdd) i(v.xload0.vsense)"]
     foreach net $nets { lappend lines "save v(xdut.$net)" }
 
-    # 40 ns steps at most: with 50 ns the run at fast_hot, 125 C stopped on
-    # vdd12 just after the code -1 edge (timestep too small)
-    lappend lines "tran 1n 20u 0 40n" \
+    # 10 ns steps at most, as every bench with an enable edge: at 40 ns Q1
+    # stopped (timestep too small) 0.45 us after the code -1 edge at
+    # fast_hot, -40 C (failure note 32)
+    lappend lines "tran 1n 20u 0 10n" \
         "meas tran pulse_peak max i(v.xload0.vsense) from=6u to=6.5u" \
         "meas tran pulse_floor avg i(v.xload0.vsense) from=8u to=9u" \
         "meas tran pulse_charge integ i(v.xload0.vsense) from=6u to=7u" \

@@ -96,7 +96,8 @@ rail or at a level listed in the design review table (section 4).
    * - vdd12
      - supply
      - 1.08 to 1.32 V, the 1.2 V domain of the trim inputs. It may be off
-       while vdd is on, and the trim then takes code 0
+       while vdd is on, from power-up or later: each level shifter then
+       rests at a rail, and the trim takes code 0 (currents in section 7)
    * - trim0 to trim5
      - input
      - signed trim code c of R1 (trim5 the sign, two's complement), CMOS

@@ -560,29 +560,37 @@ bench's pair current came from an operating point, so none showed it.
 
 Cause: with vdd12 at 0 V and the pins low, both pull-downs of each level
 shifter are off (Mna's gate is the pin, Mnb's the unpowered thin-oxide
-inverter's output). Nothing resolved the cross-coupled pair, sb settled
-between the rails, and the inverter on sb conducted from vdd to vss.
+inverter's output). Nothing resolved the cross-coupled PMOS pair, sb
+settled between the rails and the inverter on sb conducted from vdd to vss.
 
-Fix: Mnh (0.3/2 um, drain s, gate sb) in each shifter holds s low, and so
-code 0, whenever neither pull-down acts. It is off once Mna pulls sb low,
-so it adds no static path at any code or enable state. Then 0.013 to
-9.16 nA disabled (fast_hot, 125 C, 3.6 V) and 36.1 uA enabled, in the
-same benches. Three more changes followed it:
+First attempt: Mnh (0.3/2 um, drain s, gate sb) alone, to hold s low and
+so code 0. It met the rows at tt and fast_hot, but in CI (clean clone of
+3450f39) slow_cold at -40 C, 3.0 V drew 79.2 uA: the ramp left s high and
+sb at 1.16 V, where Mpb held s against Mnh and sb floated, with nothing to
+pull it down but leakage.
 
-- Mnh is the replica's keeper Mrk, so each shifter now flips only once sb
-  is near Mnh's threshold, about 30 mV of vdd12 later than before, and
-  good_above_shifters read -5.7 mV (slow_cold, 3.0 V, detector bench). Mrn
-  narrowed from 2 to 1.6 um moves the replica's flip after them: 21.0 mV,
-  with good_below_vdd12 36.3 mV (1.0 um moved it 106 mV, and the replica
-  never flipped at slow_cold, 3.6 V).
+Fix: Mnk (drain sb, gate s) beside Mnh, both 0.3/1 um, so each pair is a
+full latch that rests at a rail whichever way the ramp tips it; the
+replica still says bad, and code 0 is taken. Each keeper is off once its
+gate's node is pulled low, so neither adds a static path at any code or
+enable state. Then 0.015 to 8.0 nA disabled (fast_hot, 125 C, 3.6 V) over
+all 18 points. Three more changes followed:
+
+- The keepers hold each shifter's flip until the pulled node is near their
+  threshold, about 30 mV of vdd12 later than before, as the replica's Mrk
+  does for its pair, and good_above_shifters read -5.7 mV (slow_cold,
+  3.0 V, detector bench, with Mnh alone). Mrn narrowed from 2 to 1.6 um
+  moves the replica's flip after them (1.0 um moved it 106 mV, and the
+  replica never flipped at slow_cold, 3.6 V).
 - The slower replica leaves the good latch holding bad for about 4 ns after
   each enable edge, and mg's return kicked mgb 0.108 V above vdd through
   1.3 fF of wiring (disable bench, slow_cold, -40 C, 3.6 V). The good
   latch's inverter now gives mgb on its far side and mgb runs a track
-  higher: 0.55 fF, and mgb stays below the worst node.
+  higher: 0.55 fF.
 - With vdd12 at 0 V each pair has two held states and an unstable one, and
   operating points landed on or failed near it: a detector capture deck's
   operating point failed, and the shift bench's pair current read 7.0 uA
   at fast_hot. Both decks now power up from 0 V, as a chip does. The
-  disable bench, whose run at fast_hot, 125 C then stopped on vdd12, and
-  the absent benches give vdd12 the 1 pF of the chip's wiring.
+  disable bench (stopped at fast_hot, 125 C), the ramp bench (stopped after
+  a 1 ms ramp at tt in the same CI run) and the absent benches give vdd12
+  the 1 pF of the chip's wiring, where each stopped on a stiff vdd12.

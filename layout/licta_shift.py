@@ -33,9 +33,10 @@ SHIELDS = ("vss", "clock", "shield", "split")
 
 COLUMN  = 0.5                # vss column between slices
 PITCH   = 1.5                # latch column pitch
-HOLD    = 3.6                # s hold column, right of the shifter pair
-HOLD_L  = 2.0                # its channel, as the replica keeper Mrk's
-BUFFER  = HOLD + HOLD_L + 0.9
+HOLD    = 3.6                # keepers Mnh (s) and Mnk (sb), right of the pair
+HOLD_L  = 1.0                # their channel
+KEEP    = HOLD + HOLD_L + 0.9
+BUFFER  = KEEP + HOLD_L + 0.9
 LATCH_X = BUFFER + 1.9       # first latch column within a bit slice
 HV_N, HV_P, LV_N, LV_P = "nmosHV", "pmosHV", "nmos", "pmos"
 
@@ -320,6 +321,18 @@ def bit_slice(x, k):
     contact(hold + 0.59, 9.75)
     n_bridge(right(x + 1.81, 0.6), left(hold))
     strip(right(hold, HOLD_L), STRAP[0], N_Y)
+
+    # Mnk, sb held low by s: its source down to the strap, its drain up to
+    # the sb track, its gate from s's strip on a Metal2 run below that track
+    keep = x + KEEP
+    mos(f"Mnk{k}", HV_N, 0.3, HOLD_L, keep, N_Y)
+    strip(left(keep), STRAP[0], N_Y)
+    strip(right(keep, HOLD_L), N_Y + 0.3, 9.75 + 0.145)
+    via1(right(keep, HOLD_L), 9.75)
+    poly(keep + 0.34, N_Y + 0.3, keep + 0.84, 9.06)
+    contact(keep + 0.59, 8.9)
+    via1(right(x + 1.81, 0.6), 8.9)
+    track(8.9, right(x + 1.81, 0.6), keep + 0.59)
     buffer(x + BUFFER, (f"Mgn{k}", 0.3, 0.6, "vss", d), (f"Mgp{k}", 0.3, 0.5, "vdd", d))
 
     # vss lane parts the shifter from the latch; d passes under it on Metal1
