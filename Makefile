@@ -122,7 +122,7 @@ signoff: netlist layout pex lef model
 # TEST_CORES: with more runs at once each takes more CPU time (the absent
 # bench at tt, six points: 73.5 s of user time at six at once, 62.0 s one
 # at a time), and CI's budget counts CPU time.
-TEST_CORES ?= 4
+TEST_CORES ?= 3
 
 test: netlist layout pex lef model
 	tclsh tests/all.tcl

@@ -23,13 +23,13 @@ Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 trim0 trim1 trim2 trim3 tri
 .include $ROOT/benches/loads.spice
 
 * no enable edge, so Q1 does not bound the step (failure note 27); read
-* 20 to 30 us after the ramp, once the cell has settled
-.tran 10n 40u 0 50n
+* 20 to 25 us after the ramp, once the cell has settled
+.tran 10n 35u 0 50n
 .save i(vdd) i(vdd12) i(ven) i(vtrim)
-.meas tran supply   avg i(vdd)   from=30u to=40u
-.meas tran supply12 avg i(vdd12) from=30u to=40u
-.meas tran pin_en   avg i(ven)   from=30u to=40u
-.meas tran pin_trim avg i(vtrim) from=30u to=40u
+.meas tran supply   avg i(vdd)   from=30u to=35u
+.meas tran supply12 avg i(vdd12) from=30u to=35u
+.meas tran pin_en   avg i(ven)   from=30u to=35u
+.meas tran pin_trim avg i(vtrim) from=30u to=35u
 * every source's current counts, whichever way it flows
 .meas tran idd_absent_na param='(abs(supply) + abs(supply12) + abs(pin_en) + abs(pin_trim)) * 1e9'
 .meas tran idd_vdd_na param='-supply * 1e9'

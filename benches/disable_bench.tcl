@@ -12,9 +12,9 @@ proc ::licta::disable_bench::indices {items} {
     return $indices
 }
 
-# licta enabled at 1 us and 12 us for 5 us each, code 0 on the first edge
+# licta enabled at 1 us and 8.5 us for 3 us each, code 0 on the first edge
 # pair and -1 on the second, so every trim bit is scanned in both states;
-# the pins move at 10.5 us while disabled, apart from the edges. vdd12 has the
+# the pins move at 7 us while disabled, apart from the edges. vdd12 has the
 # 1 pF of the chip's wiring: without it the node was stiff, and the run at
 # fast_hot, 125 C stopped on vdd12 after the code -1 edge (failure note 32)
 proc ::licta::disable_bench::stimulus {} {
@@ -23,9 +23,9 @@ proc ::licta::disable_bench::stimulus {} {
         "Vdd12   supply12 0 {vdd12}" \
         "Rdd12   supply12 vdd12 10" \
         "Cdd12   vdd12 0 1p" \
-        "Ven     drive 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 12u 0 12.001u {vdd} 17u {vdd} 17.001u 0)" \
+        "Ven     drive 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0 8.5u 0 8.501u {vdd} 11.5u {vdd} 11.501u 0)" \
         "Rsource drive en 1k" \
-        "Vcode   code  0 pwl(0 0 10.5u 0 10.501u {vdd12})"]
+        "Vcode   code  0 pwl(0 0 7u 0 7.001u {vdd12})"]
     for {set bit 0} {$bit < 6} {incr bit} { lappend lines "Rtrim$bit code trim$bit 1k" }
     lappend lines \
         "Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 licta" \
@@ -37,19 +37,19 @@ proc ::licta::disable_bench::stimulus {} {
     set flat [::licta::command::flat_licta]
     set nets [::licta::netlist::junction_nets $flat]
 
-    # peaks over the 3 to 4 us after each edge, then over the pin change;
-    # the pulse on the first disable edge
-    set windows {1u 4u 6u 10u 12u 15u 17u 20u 10.4u 11.9u}
+    # peaks over the 2.5 us after each edge, then over the pin change; the
+    # pulse on the first disable edge
+    set windows {1u 3.5u 4u 6.5u 8.5u 11u 11.5u 14u 6.9u 8.4u}
     set lines [list ".control" "save v(vdd) i(v.xload0.vsense)"]
     foreach net $nets { lappend lines "save v(xdut.$net)" }
 
     # 10 ns steps at most, as every bench with an enable edge: at 40 ns Q1
     # stopped (timestep too small) 0.45 us after the code -1 edge at
     # fast_hot, -40 C (failure note 32)
-    lappend lines "tran 1n 20u 0 10n" \
-        "meas tran pulse_peak max i(v.xload0.vsense) from=6u to=6.5u" \
-        "meas tran pulse_floor avg i(v.xload0.vsense) from=8u to=9u" \
-        "meas tran pulse_charge integ i(v.xload0.vsense) from=6u to=7u" \
+    lappend lines "tran 1n 14u 0 10n" \
+        "meas tran pulse_peak max i(v.xload0.vsense) from=4u to=4.5u" \
+        "meas tran pulse_floor avg i(v.xload0.vsense) from=6u to=7u" \
+        "meas tran pulse_charge integ i(v.xload0.vsense) from=4u to=5u" \
         "echo \"pulse_peak \$&pulse_peak\" > disable.txt" \
         "echo \"pulse_floor \$&pulse_floor\" >> disable.txt" \
         "echo \"pulse_charge \$&pulse_charge\" >> disable.txt"

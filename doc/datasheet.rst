@@ -137,7 +137,8 @@ Licta is specified under the conditions below.
 
 The leg current is the mean of the four legs, averaged over the last 0.5 us
 of a 5 us enable pulse. The next table gives each row of the specification
-with the figure of ``signoff run`` at its worst point.
+with the figure of ``signoff run`` at its worst point, from the CI run of
+5fbf017 that the README's results give (clean clone, extracted cell).
 
 .. list-table::
    :header-rows: 1
@@ -149,36 +150,36 @@ with the figure of ``signoff run`` at its worst point.
      - Where
    * - Leg current, typical
      - 9.5 to 10.5 uA
-     - 9.909 uA
+     - 10.064 uA
      - tt, 3.3 V, 27 C
    * - Leg current, lowest
      - at least 6.5 uA
-     - 7.972 uA
+     - 8.130 uA
      - slow_cold, 3.0 V, -40 C
    * - Leg current, highest
      - at most 13.5 uA
-     - 12.444 uA
+     - 12.661 uA
      - fast_hot, 3.6 V, -40 C
    * - Drift from -40 to 125 C
      - at most 10% (stretch 5%)
-     - 2.07%
+     - 1.74%
      - tt, 3.3 V
    * - Leg-to-leg mismatch, 3 sigma
      - within 3%
-     - 1.79%
+     - 1.78%
      - tt, 40 fixed-seed samples, the pair furthest apart in each
    * - Enabled supply current, less the legs
      - at most 80 uA
-     - 50.93 uA
+     - 39.1 uA
      - tt
-   * - Disabled supply current
+   * - Disabled supply current, vdd and vdd12
      - at most 100 nA
-     - 3.49 nA
+     - 19.6 nA (6.89 nA on vdd, 12.7 nA on vdd12)
      - fast_hot, 125 C, 24 to 34 us after disable
    * - Leg current at vss and at vdd - 1.4 V
      - within 1% of the diode load's
-     - 0.015%
-     - slow_cold, 3.6 V, -40 C
+     - -0.006%
+     - fast_hot, 3.6 V, 125 C
    * - Core loop gain, peak
      - at most 0.5
      - 0.268
@@ -267,7 +268,7 @@ sink resistor is switched off. Every node has a defined level, and no DC
 path crosses the supply. The disabled supply current falls slowly after the
 disable edge, so the off bench takes it from 24 to 34 us after the edge.
 The next table gives both supplies' currents with en low, from the off bench
-in the CI run of c9c7ee2 (clean clone, extracted cell, trim pins low).
+in the CI run of 5fbf017 (clean clone, extracted cell, trim pins low).
 
 .. list-table::
    :header-rows: 1
@@ -277,17 +278,24 @@ in the CI run of c9c7ee2 (clean clone, extracted cell, trim pins low).
      - vdd current
      - vdd12 current
    * - tt, 27 C
-     - 0.033 nA
+     - 0.032 nA
      - 0.097 nA
    * - tt, 125 C
-     - 2.56 nA
+     - 2.57 nA
      - 2.36 nA
    * - fast_hot, 125 C
-     - 6.84 nA
+     - 6.89 nA
      - 12.7 nA
 
 vdd12 feeds only the six thin-oxide input inverters of the trim pins, so
 its current is their leakage (limit 20 nA, a project row).
+
+vdd12 may stay at 0 V from power-up. Each level shifter is then a latch at
+a rail, the replica reads bad and code 0 is taken. After a 10 us vdd ramp
+with vdd12, en and the trim pins at 0 V, every pin together draws at most
+8.03 nA (fast_hot, 125 C, 3.6 V; 0.038 to 8.03 nA over the three corners,
+3.0 and 3.6 V, -40 to 125 C), and with en high the supply current less the
+legs is 36.1 uA at tt (absent benches, same CI run).
 
 8 Gate rating at 3.6 V
 ======================
@@ -442,8 +450,9 @@ rows. Leg mismatch is already in the single-leg figures.
 
 The tester should therefore accept a leg current, and scale each monitor
 threshold, from 7.8 to 12.6 uA, which is -21% to +27% of the typical
-9.909 uA. The corner rows agree, giving 7.97 to 12.44 uA over every supply
-and temperature. "The Application of IDDX Test Strategies in Analogue and
+9.909 uA. The window was built before the trim, the present corner rows
+give 8.130 to 12.661 uA (CI run of 5fbf017), and it is to be rebuilt
+(pending item model_trim) before a tester uses it. "The Application of IDDX Test Strategies in Analogue and
 Mixed Signal ICs" (section 7) advises a threshold of at least +-20% where
 the reference current is generated on chip. Licta needs slightly more than
 that, and more on the high side, because its spread leans to high currents.
@@ -587,7 +596,7 @@ the nets between them run in a channel above the row, with vss tracks
 between the trim inputs. The pin positions below were read from an earlier
 abstract and move with the compact floorplan of the next release. pg, ng and pc run on Metal4 between vss tracks over a
 vss Metal3 plane. The extracted coupling from every switching net into pg is
-0.094 fF (``signoff run``, coupling bench).
+0.099 fF (``signoff run``, coupling bench, CI run of 5fbf017).
 
 .. image:: layout.png
    :alt: Licta top cell

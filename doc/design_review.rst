@@ -610,11 +610,13 @@ with an empty HOME), on the extracted cell.
      - vdd12 off from power-up left every shifter unresolved: 41 to 118 uA
        disabled.
      - high
-     - Mnh holds each shifter at code 0; Mrn narrowed (failure note 32).
+     - Keepers Mnh and Mnk make each shifter a latch; Mrn narrowed
+       (failure note 32).
      - absent_off_current, absent_on_current
 
 The review of the changed plan also found that the replica must be read bad
 at power-up with en tied high, which the first replica did not do (failure
 note 24). The trim pins' own change while disabled pulls the shifter nodes
-0.51 to 0.61 V below vss; no row holds it yet, and it stands on the pending
-list with the segment dip.
+0.10 to 0.31 V below vss (CI run of 5fbf017, since each shifter became a
+latch); no row holds it yet, and it stands on the pending list with the
+segment dip.

@@ -37,7 +37,7 @@ top cell licta.
 | Cell | Function |
 |---|---|
 | licta_core | Q1, the N1/N2 and P1/P2 pairs and R1 with six trim segments and their switches; 10 uA in each arm at code 0 |
-| licta_shift | six level shifters from vdd12 in bit slices, each held at code 0 while vdd12 is absent, a replica of one shifter pair that says vdd12 is good, and latches that take the code and good from the enable edge to the kick's release; code 0 is selected after the latches |
+| licta_shift | six level shifters from vdd12 in bit slices, each a latch that rests at a rail while vdd12 is absent, a replica of one shifter pair that says vdd12 is good, and latches that take the code and good from the enable edge to the kick's release; code 0 is selected after the latches |
 | licta_startup | kick into ng until a pg copy charges Ck; gives started |
 | licta_pdn | enable inverters, the RC clamp delay, pg and ng clamps |
 | licta_mirror | four cascoded legs, each two of P2's units, the quarter-current replica bias pc, holds on the leg nodes |
@@ -58,7 +58,7 @@ pending list).
 ## 2 Results
 
 Every figure below comes from one run of CI on a clean clone of commit
-c9c7ee2 with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
+5fbf017 with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
 signoff/licta.toml` on the extracted netlist of the drawn top cell, at code
 0 unless a row says otherwise, and `signoff run signoff/licta_layout.toml`
 for block_area. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
@@ -80,8 +80,8 @@ judge the trim and the level shifters.
 | ready_time | at most 3 us | 0.950 us | slow_cold, -40 C, 3.0 V | met, extracted |
 | ready_guard | at least 0 ns | 53.3 ns | fast_hot, 125 C, 3.6 V | met, extracted |
 | ramp_start | at least 6.5 uA | 8.130 uA | slow_cold, 10 us ramp | met, extracted |
-| leg_mismatch | within 3% (3 sigma) | -1.88% | tt, 40 fixed-seed samples | met, extracted |
-| off_current | at most 100 nA | 6.84 nA | fast_hot, 125 C | met, extracted |
+| leg_mismatch | within 3% (3 sigma) | 1.78% | tt, 40 fixed-seed samples | met, extracted |
+| off_current | at most 100 nA | 6.89 nA | fast_hot, 125 C | met, extracted |
 | on_current | at most 80 uA | 39.1 uA | tt | met, extracted |
 | core_loop_gain | at most 0.5 | 0.268 | fast_hot | met, extracted |
 | model_agreement | at most 3% | 0.36% | fast_hot, 125 C; 0.04 to 0.36% over all nine points | met, model against extracted |
@@ -92,9 +92,11 @@ judge the trim and the level shifters.
 | pg_coupling | at most 1 fF | 0.099 fF | extraction | met, extracted |
 | leg_core_ratio | within 0.3% | -0.200% | slow_cold, -40 C, 3.0 V | met, extracted |
 | node_overshoot | at most 0.1 V | 0.092 V | slow_cold, -40 C, 3.6 V (both enable edges, codes 0 and -1) | met, extracted |
-| node_below_vss | at most 0.3 V | 0.540 V | slow_cold, -40 C, 3.6 V | missed, pending |
+| node_below_vss | at most 0.3 V | 0.539 V | slow_cold, -40 C, 3.6 V | missed, pending |
 | ripple_shift | within 0.1% | -0.001% | slow_cold, 1 MHz | met, extracted |
 | vdd12_off_current | at most 20 nA | 12.7 nA | fast_hot, 125 C | met, extracted |
+| absent_off_current | at most 100 nA | 8.03 nA | fast_hot, 125 C, 3.6 V (all pins, vdd12 at 0 V since power-up) | met, extracted |
+| absent_on_current | at most 80 uA | 36.1 uA | tt (vdd12 at 0 V since power-up) | met, extracted |
 | trim_error | within 1% | 0.53% | slow_cold (code -17) | met, extracted |
 | trim_window | within 5% | -2.85% | fast_hot | met, extracted |
 | trim_dnl | within 0.5 step | 0.121 step | slow_cold | met, schematic R1 string behind licta_shift |
@@ -105,10 +107,10 @@ judge the trim and the level shifters.
 | trim_monotonic_mismatch | 1 | 1 | tt, 20 samples | met, schematic R1 string |
 | shift_absent, shift_late, shift_hold, shift_race | within 0.1% | 0.000% | every corner | met, extracted |
 | shift_next | at least 10% | 18.3% | fast_hot | met, extracted |
-| thin_oxide_overshoot | at most 0.1 V | 0.067 V | slow_cold | met, extracted |
-| shift_vdd_current | at most 10 nA | 0.85 nA | fast_hot | met, schematic licta_shift |
-| good_above_shifters | at least 10 mV | 27.8 mV | slow_cold, 3.0 V | met, extracted less 4.5 sigma of 20 schematic samples |
-| good_below_vdd12 | at least 10 mV | 74.8 mV | slow_cold, 3.6 V | met, extracted less 4.5 sigma of 20 schematic samples |
+| thin_oxide_overshoot | at most 0.1 V | 0.066 V | slow_cold | met, extracted |
+| shift_vdd_current | at most 10 nA | 0.56 nA | fast_hot | met, schematic licta_shift |
+| good_above_shifters | at least 10 mV | 13.6 mV | slow_cold, 3.0 V | met, extracted less 4.5 sigma of 20 schematic samples |
+| good_below_vdd12 | at least 10 mV | 35.7 mV | slow_cold, 3.6 V | met, extracted less 4.5 sigma of 20 schematic samples |
 | capture_absent, capture_coded | 0 bits | 0 bits | slow_cold, 3.6 V, 20 samples | met, schematic licta_shift |
 | block_area | at most 15,000 um2 | 49,361 um2 | drawing | missed, pending |
 
@@ -125,7 +127,10 @@ edge with vdd12 off, and a second power-up with vdd12 crossing the
 detector's band as the capture window closes. The detector bench ramps
 vdd12 slowly into the extracted cell, sets the replica's flip against the
 six shifters' and 1.08 V, and repeats both on 20 mismatch samples of the
-schematic licta_shift, with a capture at vdd12 off and one at code -22. The
+schematic licta_shift, with a capture at vdd12 off since power-up and one
+at code -22. The absent benches power the extracted cell up in 10 us with
+vdd12 held at 0 V, and read every pin's current with en low and the supply
+current less the legs with en high. The
 drawn checks of signoff/licta_layout.toml found zero DRC errors and an LVS
 match on all seven cells. The planted faults are R1's unit lengths swapped
 (caught by leg_current_typ), N2 drawn at half the width of N1
@@ -139,9 +144,10 @@ The CI run took 1,506 s on 8 cores and 8,988 core-seconds (8,933 s user and
 `make steps` compared every bench's rows at their binding points with the
 same runs at a 2 ns largest step (doc/failures.rst, note 31). It found the
 ramp bench's ready_guard at fast_hot after a 1 ms ramp 52.5 ns against
-82.0 ns at 2 ns, so the ramp bench now holds its step to 5 ns from the end
-of the ramp (81.6 ns in the CI run above); every other figure was within
-its tolerance.
+82.0 ns at 2 ns; after a tick source was added from the end of the ramp it
+read 81.6 ns, but that tick sets breakpoints in its first period only
+(pending list). Every other figure was within its tolerance, and the two
+absent benches were within theirs at their binding points.
 
 What is not met or not built yet stands in signoff/pending, which `make
 test` prints: node_below_vss, block_area and the items of the next steps
@@ -154,7 +160,7 @@ Two commands cover normal use.
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, draws every cell into build/gds, extracts the top cell into build/pex and runs the typical bias bench |
-| `make test` | CI's test: the build, the Tcl tests, then `signoff run` on signoff/licta.toml and signoff/licta_layout.toml, with the pending list printed |
+| `make test` | CI's test: the build, the Tcl tests, then `signoff run` on signoff/licta.toml and signoff/licta_layout.toml on three cores (`TEST_CORES=N` to change), with the pending list printed |
 
 Longer runs, whose results are recorded in the datasheet, have their own
 targets.
