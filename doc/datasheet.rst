@@ -138,7 +138,7 @@ Licta is specified under the conditions below.
 The leg current is the mean of the four legs, averaged over the last 0.5 us
 of a 5 us enable pulse. The next table gives each row of the specification
 with the figure of ``signoff run`` at its worst point, from the CI run of
-5fbf017 that the README's results give (clean clone, extracted cell).
+512aba7 that the README's results give (clean clone, extracted cell).
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +197,8 @@ lie at 0.80 and 1.26 of the typical value.
 ========
 
 The figures below are the worst over four enable cycles at 3.0 and 3.6 V and
-at -40 and 125 C in each corner (``signoff run signoff/licta.toml --only
-spec`` on the extracted cell with the trim, enable and ramp benches). The
+at -40 and 125 C in each corner (``signoff run signoff/licta.toml`` on the
+extracted cell, CI run of 512aba7, enable and ramp benches). The
 guard is the least time by which ready is low while any leg is more than 5%
 from its final value, on either enable edge.
 
@@ -216,11 +216,11 @@ from its final value, on either enable edge.
      - slow_cold, 3.6 V, -40 C
    * - Enable edge to ready high
      - at most 3 us
-     - 0.955 us
+     - 0.950 us
      - slow_cold, 3.0 V, -40 C
    * - ready guard
      - at least 0 ns (20 ns in the design review)
-     - 50.7 ns
+     - 53.3 ns
      - fast_hot, 3.6 V, 125 C
    * - Lowest leg after a supply ramp, en high
      - at least 6.5 uA
@@ -228,8 +228,8 @@ from its final value, on either enable edge.
      - slow_cold, 10 us and 1 ms ramps
    * - ready back after a 200 ns dip of vdd to 1.0 V, behind the legs
      - at least 0 ns
-     - 81.8 ns
-     - fast_hot, after a 1 ms ramp
+     - 81.6 ns
+     - fast_hot, after a 10 us ramp
 
 The trim code is taken in the window from the enable edge to the release of
 the start-up kick, so a change of the trim pins reaches R1 at the next
@@ -268,7 +268,7 @@ sink resistor is switched off. Every node has a defined level, and no DC
 path crosses the supply. The disabled supply current falls slowly after the
 disable edge, so the off bench takes it from 24 to 34 us after the edge.
 The next table gives both supplies' currents with en low, from the off bench
-in the CI run of 5fbf017 (clean clone, extracted cell, trim pins low).
+in the CI run of 512aba7 (clean clone, extracted cell, trim pins low).
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +293,7 @@ its current is their leakage (limit 20 nA, a project row).
 vdd12 may stay at 0 V from power-up. Each level shifter is then a latch at
 a rail, the replica reads bad and code 0 is taken. After a 10 us vdd ramp
 with vdd12, en and the trim pins at 0 V, every pin together draws at most
-8.03 nA (fast_hot, 125 C, 3.6 V; 0.038 to 8.03 nA over the three corners,
+8.03 nA (fast_hot, 125 C, 3.6 V; 0.042 to 8.03 nA over the three corners,
 3.0 and 3.6 V, -40 to 125 C), and with en high the supply current less the
 legs is 36.1 uA at tt (absent benches, same CI run).
 
@@ -451,7 +451,7 @@ rows. Leg mismatch is already in the single-leg figures.
 The tester should therefore accept a leg current, and scale each monitor
 threshold, from 7.8 to 12.6 uA, which is -21% to +27% of the typical
 9.909 uA. The window was built before the trim, the present corner rows
-give 8.130 to 12.661 uA (CI run of 5fbf017), and it is to be rebuilt
+give 8.130 to 12.661 uA (CI run of 512aba7), and it is to be rebuilt
 (pending item model_trim) before a tester uses it. "The Application of IDDX Test Strategies in Analogue and
 Mixed Signal ICs" (section 7) advises a threshold of at least +-20% where
 the reference current is generated on chip. Licta needs slightly more than
@@ -589,14 +589,14 @@ half the width of N1 moves the circuit by 15 to 28% and not the model
 13 Layout and integration
 =========================
 
-The top cell licta measures 503.7 um by 98.0 um (49,361 um2 as drawn) in
+The top cell licta measures 526.5 um by 98.0 um (51,595 um2 as drawn) in
 its LEF abstract (build/lef/licta.lef, written from the GDS by ``make lef``,
-CI run of c9c7ee2). The six leaves sit in one row on a common vss rail, and
+CI run of 512aba7). The six leaves sit in one row on a common vss rail, and
 the nets between them run in a channel above the row, with vss tracks
 between the trim inputs. The pin positions below were read from an earlier
 abstract and move with the compact floorplan of the next release. pg, ng and pc run on Metal4 between vss tracks over a
 vss Metal3 plane. The extracted coupling from every switching net into pg is
-0.099 fF (``signoff run``, coupling bench, CI run of 5fbf017).
+0.099 fF (``signoff run``, coupling bench, CI run of 512aba7).
 
 .. image:: layout.png
    :alt: Licta top cell

@@ -617,6 +617,6 @@ with an empty HOME), on the extracted cell.
 The review of the changed plan also found that the replica must be read bad
 at power-up with en tied high, which the first replica did not do (failure
 note 24). The trim pins' own change while disabled pulls the shifter nodes
-0.10 to 0.31 V below vss (CI run of 5fbf017, since each shifter became a
+0.10 to 0.31 V below vss (CI run of 512aba7, since each shifter became a
 latch); no row holds it yet, and it stands on the pending list with the
 segment dip.

@@ -58,7 +58,7 @@ pending list).
 ## 2 Results
 
 Every figure below comes from one run of CI on a clean clone of commit
-5fbf017 with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
+512aba7 with an empty HOME (`bash .ci/run`, 2026-12-24): `signoff run
 signoff/licta.toml` on the extracted netlist of the drawn top cell, at code
 0 unless a row says otherwise, and `signoff run signoff/licta_layout.toml`
 for block_area. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
@@ -112,7 +112,7 @@ judge the trim and the level shifters.
 | good_above_shifters | at least 10 mV | 13.6 mV | slow_cold, 3.0 V | met, extracted less 4.5 sigma of 20 schematic samples |
 | good_below_vdd12 | at least 10 mV | 35.7 mV | slow_cold, 3.6 V | met, extracted less 4.5 sigma of 20 schematic samples |
 | capture_absent, capture_coded | 0 bits | 0 bits | slow_cold, 3.6 V, 20 samples | met, schematic licta_shift |
-| block_area | at most 15,000 um2 | 49,361 um2 | drawing | missed, pending |
+| block_area | at most 15,000 um2 | 51,595 um2 | drawing | missed, pending |
 
 The trim search (benches/trim_bench.tcl) reads DNL and monotonicity from the
 schematic's licta_shift and R1 string, every code captured through the pins
@@ -139,18 +139,24 @@ level-shifter outputs crossed in licta_shift and one trim segment drawn
 0.95% long in the drawing alone (both trim_dnl_extracted); the same run
 caught all five.
 
-The CI run took 1,506 s on 8 cores and 8,988 core-seconds (8,933 s user and
-55 s system, `/usr/bin/time` around `.ci/run`), within the budget of 9,600.
+The CI run took 4,137 s on 8 cores with signoff on three (`TEST_CORES`) and
+11,439 core-seconds (11,376 s user and 63 s system, `/usr/bin/time` around
+`.ci/run`), over the budget of 9,600. The run of 5fbf017 before it, with
+signoff on four cores and a longer disable bench, took 9,717, and the run of
+3450f39 on eight cores 10,202 (with two runs stopped in the solver); the
+benches' own CPU time varies by more than a tenth between runs on this
+machine. The budget stands on the pending list as ci_time.
+
 `make steps` compared every bench's rows at their binding points with the
 same runs at a 2 ns largest step (doc/failures.rst, note 31). It found the
 ramp bench's ready_guard at fast_hot after a 1 ms ramp 52.5 ns against
 82.0 ns at 2 ns; after a tick source was added from the end of the ramp it
 read 81.6 ns, but that tick sets breakpoints in its first period only
-(pending list). Every other figure was within its tolerance, and the two
-absent benches were within theirs at their binding points.
+(pending list). Every other figure was within its tolerance, and so were
+the two absent benches and the 14 us disable bench at their binding points.
 
 What is not met or not built yet stands in signoff/pending, which `make
-test` prints: node_below_vss, block_area and the items of the next steps
+test` prints: node_below_vss, block_area, ci_time and the items of the next steps
 (trim register, 1.2 V leg, the model and datasheet of the trimmed circuit).
 
 ## 3 Set-up
