@@ -121,7 +121,8 @@ signoff: netlist layout pex lef model
 # shown. Both configurations run even when the first fails. signoff runs on
 # TEST_CORES: with more runs at once each takes more CPU time (the absent
 # bench at tt, six points: 73.5 s of user time at six at once, 62.0 s one
-# at a time), and CI's budget counts CPU time.
+# at a time), and CI's budget counts CPU time. Whole CI runs did not bear it
+# out: 512aba7 on three cores took more than 5fbf017 on four (ci_time).
 TEST_CORES ?= 3
 
 test: netlist layout pex lef model

@@ -608,7 +608,7 @@ with an empty HOME), on the extracted cell.
      - README, datasheet sections 6, 7 and 13
    * - vdd12 absent
      - vdd12 off from power-up left every shifter unresolved: 41 to 118 uA
-       disabled.
+       disabled (absent bench, before the fix).
      - high
      - Keepers Mnh and Mnk make each shifter a latch; Mrn narrowed
        (failure note 32).

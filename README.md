@@ -152,8 +152,10 @@ same runs at a 2 ns largest step (doc/failures.rst, note 31). It found the
 ramp bench's ready_guard at fast_hot after a 1 ms ramp 52.5 ns against
 82.0 ns at 2 ns; after a tick source was added from the end of the ramp it
 read 81.6 ns, but that tick sets breakpoints in its first period only
-(pending list). Every other figure was within its tolerance, and so were
-the two absent benches and the 14 us disable bench at their binding points.
+(pending list). Every other figure was within its tolerance in that run,
+which was made on the circuit before the shifters' keepers; since then
+`make steps` was run only on the two absent benches and the 14 us disable
+bench at their binding points, and each was within its tolerance.
 
 What is not met or not built yet stands in signoff/pending, which `make
 test` prints: node_below_vss, block_area, ci_time and the items of the next steps
