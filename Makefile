@@ -13,7 +13,7 @@ XSCHEM  := HOME=$(abspath build/home) PDK=ihp-sg13g2 xschem --rcfile xschem/xsch
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna shift-coupling steps clean
+.PHONY: all netlist layout pex lef model picture plots bias test signoff crossings mismatch-compare distribution antenna wide-space shift-coupling steps clean
 
 all: netlist layout pex lef model bias
 
@@ -73,6 +73,16 @@ antenna: build/gds/licta.gds tcl/antenna.tcl
 		-rd threads=1 > build/antenna/run.log 2>&1 || { tail -n 5 build/antenna/run.log; exit 1; }
 	set -o pipefail; tclsh tcl/antenna.tcl build/antenna/licta.lyrdb | tee build/antenna/count.txt
 
+# the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) in every cell,
+# which the kit's deck as signoff runs it does not report (pending: wide_space)
+wide-space: $(LAYOUT) layout/wide_space.py
+	@mkdir -p build/wide_space
+	@status=0; for cell in $(CELLS) licta; do \
+		$(PYTHON) layout/wide_space.py build/gds/$$cell.gds $$cell > build/wide_space/$$cell.txt; \
+		rc=$$?; tail -n 1 build/wide_space/$$cell.txt | sed "s/^/$$cell: /"; \
+		[ $$rc -eq 0 ] || { grep -v ' 0$$' build/wide_space/$$cell.txt; status=1; }; \
+	done; exit $$status
+
 # wiring coupling onto licta_shift's sb, s and tkb nodes, onto the good
 # latch and between trim pins, from the extracted top cell
 shift-coupling: build/pex/licta.spice tcl/shift_coupling.tcl
@@ -128,7 +138,8 @@ TEST_CORES ?= 3
 test: netlist layout pex lef model
 	tclsh tests/all.tcl
 	@mkdir -p build
-	@status=0; for config in $(CONFIG) $(LAYOUT_CONFIG); do \
+	@status=0; $(MAKE) --no-print-directory wide-space || status=1; \
+	for config in $(CONFIG) $(LAYOUT_CONFIG); do \
 		log=build/$$(basename $$config .toml).log; \
 		signoff run -j $(TEST_CORES) $$config | tee $$log; \
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \

@@ -594,3 +594,21 @@ all 18 points. Three more changes followed:
   disable bench (stopped at fast_hot, 125 C), the ramp bench (stopped after
   a 1 ms ramp at tt in the same CI run) and the absent benches give vdd12
   the 1 pF of the chip's wiring, where each stopped on a stiff vdd12.
+
+33 Metal1 too close beside the vdd12 bar
+========================================
+
+Seen in a clean checkout of b128209 by a check of the kit's rules outside
+the project, then in ``make wide-space``: one M1.e item in licta_shift at
+(60.89, 5.35) um, the same in licta at (64.89, 5.35) um. signoff's DRC
+reported none.
+
+Cause: licta_shift's vdd12 bar (0.35 um wide) ran 0.20 um below the vss
+strap under the NMOS row (0.39 um wide) for 119.8 um. Beside a Metal1 line
+wider than 0.3 um, over a run of more than 1.0 um, the space must be
+0.22 um. The kit's deck checks this rule as a shielded separation, which
+does not report it.
+
+Fix: the bar is 0.32 um wide, 0.23 um below the strap. ``make wide-space``
+checks M1.e, M1.f and Mn.e, Mn.f on Metal2 to Metal5 without shielding on
+all seven cells, as part of ``make test``, and finds no item.

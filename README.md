@@ -168,7 +168,7 @@ Two commands cover normal use.
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, draws every cell into build/gds, extracts the top cell into build/pex and runs the typical bias bench |
-| `make test` | CI's test: the build, the Tcl tests, then `signoff run` on signoff/licta.toml and signoff/licta_layout.toml on three cores (`TEST_CORES=N` to change), with the pending list printed |
+| `make test` | CI's test: the build, the Tcl tests, `make wide-space`, then `signoff run` on signoff/licta.toml and signoff/licta_layout.toml on three cores (`TEST_CORES=N` to change), with the pending list printed |
 
 Longer runs, whose results are recorded in the datasheet, have their own
 targets.
@@ -180,6 +180,7 @@ targets.
 | `make plots` | the datasheet's curves from the drift, enable and distribution tables, and the layout picture |
 | `make lef`, `make model` | the LEF abstract and the compiled Verilog-A model, also built by `make test` |
 | `make antenna` | the kit's antenna deck on the top cell, one thread, and its count (signoff does not check antennas) |
+| `make wide-space` | the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) in all seven cells, which signoff's DRC does not report (layout/wide_space.py; pending list, wide_space) |
 | `make steps` | each row's binding point run again with every largest time step at 2 ns, and the judged figures compared by unit |
 | `make shift-coupling` | the extracted coupling into licta_shift's weakly held nodes, the good latch and between the trim inputs |
 
