@@ -22,9 +22,10 @@ Rtrim5  pins trim5 1k
 Xdut    vdd 0 en ready iout0 iout1 iout2 iout3 vdd12 trim0 trim1 trim2 trim3 trim4 trim5 licta
 .include $ROOT/benches/loads.spice
 
-* no enable edge, so Q1 does not bound the step (failure note 27); read
-* 20 to 25 us after the ramp, once the cell has settled
-.tran 10n 35u 0 50n
+* no enable edge, but at 50 ns Q1 stopped the solver 2.78 us into the ramp
+* at fast_hot, -40 C, 3.6 V (failure note 27); read 20 to 25 us after the
+* ramp, once the cell has settled
+.tran 10n 35u 0 40n
 .save i(vdd) i(vdd12) i(ven) i(vtrim)
 .meas tran supply   avg i(vdd)   from=30u to=35u
 .meas tran supply12 avg i(vdd12) from=30u to=35u

@@ -113,8 +113,8 @@ rshunt, maxord, itl4) gave 1 to 6 stalls out of 12 for every set but one.
 
 Fix: the configurations run ngspice with gmin=1e-13, itl4=100 and
 chgtol=1e-16 beside gear integration and reltol=1e-4. That set finished all
-12 enable points, and every run of the whole sign-off since. A run that
-stops is never dropped: it fails its rows.
+12 enable points; the stalls met after it are in notes 23 and 27. A run
+that stops is never dropped: it fails its rows.
 
 7 The supply monitor drew 72 uA in power-down
 =============================================
@@ -465,14 +465,21 @@ Seen in the carry, trim, shift and enable benches on the extracted cell:
 with a largest step of 20 to 50 ns, Q1's VBIC instance stopped with
 "Timestep too small" 0.2 to 0.7 us after an enable edge (carry at tt and
 fast_hot, shift at tt, enable at fast_hot, -40 C, 3.6 V, three of eight trim
-points at tt).
+points at tt). The stall moves with any change of the extracted netlist: in
+the clean-clone CI of 903c346 Q1 stopped the model bench's judged cycle at
+10 ns in the N2 fault's copy (tt, 27 C, 0.23 us after the enable edge), so
+the fault was not caught, and the absent bench at 50 ns 2.78 us into its
+supply ramp (fast_hot, -40 C, 3.6 V).
 
 Cause: the same fragile path of the solver as in notes 6 and 23; the start
 of the core's current is where Q1 leaves cut-off.
 
-Fix: every bench with an enable edge runs at a largest step of 10 ns, and
-the disable bench, whose 50 ns stopped on vdd12 at fast_hot, 125 C, at
-40 ns. The step check (``make steps``) compares each against 2 ns.
+Fix: every bench with an enable edge runs at a largest step of 10 ns, the
+model bench's judged cycle at 8 ns, the absent bench at 40 ns, and the
+disable bench, whose 50 ns stopped on vdd12 at fast_hot, 125 C, at 10 ns.
+Each of these steps ran through at every point of its bench; at another
+step the same point may stop (pending list, q1_step_stall). The step check
+(``make steps``) compares each against 2 ns.
 
 28 A wider input PMOS raised the thin-oxide overshoot
 =====================================================

@@ -198,10 +198,12 @@ proc ::licta::model::cycles {name circuit instance temps step} {
 
     set core [::licta::model::core_points $circuits]
     set mirror [::licta::model::mirror_points $circuits $core]
-    # The cell's cycles step at most 10 ns: at 100 ns its ready trip came
-    # 32 ns early at fast_hot, 100 C, and from 20 ns Q1 stopped in other
-    # benches at -40 C. The model's smooth edges need 2 ns to place the 1%
-    # point of the settling within 1 ns.
+    # The cell's cycles step at most 10 ns, the judged one 8 ns: at 100 ns
+    # its ready trip came 32 ns early at fast_hot, 100 C, from 20 ns Q1
+    # stopped in other benches at -40 C, and at 10 ns Q1 stopped 0.23 us
+    # after the enable edge in the N2 fault's copy at tt, 27 C (failure
+    # note 27). The model's smooth edges need 2 ns to place the 1% point of
+    # the settling within 1 ns.
     set cycles [::licta::model::cycles fits $flat $dut $::licta::model::cycle_temps 10n]
     lassign [::licta::fit::parameters $core $mirror $cycles $::licta::model::tref] parameters residuals
 
@@ -210,7 +212,7 @@ proc ::licta::model::cycles {name circuit instance temps step} {
     if {![file readable $osdi]} {
         error "compiled model $osdi is missing (make model)"
     }
-    set circuit [dict get [::licta::model::cycles circuit $flat $dut {""} 10n] {}]
+    set circuit [dict get [::licta::model::cycles circuit $flat $dut {""} 8n] {}]
     set model [dict get [::licta::model::cycles model [::licta::fit::card $parameters] \
         "Ndut vdd 0 en ready iout0 iout1 iout2 iout3 licta_card" {""} 2n] {}]
 
