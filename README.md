@@ -65,7 +65,10 @@ for block_area. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
 -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives), with
 vdd12 at 1.2, 1.08 and 1.32 V. The rows below the rule are the project's
 own, which tighten the specification's where the design review asked or
-judge the trim and the level shifters.
+judge the trim and the level shifters. The CI run of 688132f (clean clone,
+empty HOME, 2026-12-25), after licta_shift's vdd12 bar was narrowed and two
+benches' largest steps changed, gave the same figure for every row at the
+precision of this table (read row by row from its report).
 
 | Row | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
@@ -132,17 +135,22 @@ at code -22. The absent benches power the extracted cell up in 10 us with
 vdd12 held at 0 V, and read every pin's current with en low and the supply
 current less the legs with en high. The
 drawn checks of signoff/licta_layout.toml found zero DRC errors and an LVS
-match on all seven cells. The planted faults are R1's unit lengths swapped
-(caught by leg_current_typ), N2 drawn at half the width of N1
-(model_agreement), a vdd via left out of the top cell (LVS), two
-level-shifter outputs crossed in licta_shift and one trim segment drawn
-0.95% long in the drawing alone (both trim_dnl_extracted); the same run
-caught all five.
+match on all seven cells. signoff's DRC does not report the space beside
+wide metal lines (M1.e, M1.f, Mn.e, Mn.f; pending list, wide_space): in the
+CI run of 688132f `make wide-space` found no item in any of the seven cells.
+The planted faults are R1's unit lengths swapped (caught by
+leg_current_typ), N2 drawn at half the width of N1 (model_agreement), a vdd
+via left out of the top cell (LVS), two level-shifter outputs crossed in
+licta_shift and one trim segment drawn 0.95% long in the drawing alone
+(both trim_dnl_extracted); each of the two runs caught all five.
 
-The CI run took 4,137 s on 8 cores with signoff on three (`TEST_CORES`) and
-11,439 core-seconds (11,376 s user and 63 s system, `/usr/bin/time` around
-`.ci/run`), over the budget of 9,600. The run of 5fbf017 before it, with
-signoff on four cores and a longer disable bench, took 9,717, and the run of
+The CI run of 688132f took 4,020 s on 8 cores with signoff on three
+(`TEST_CORES`) and 10,651 core-seconds (10,586 s user and 65 s system,
+`/usr/bin/time` around `.ci/run`), over the budget of 9,600; the run of
+903c346 before it failed with Q1 stopped in two runs (failure note 27), in
+11,850 core-seconds. The run of 512aba7 took 4,137 s and 11,439
+core-seconds (11,376 s user and 63 s system). The run of 5fbf017 before it,
+with signoff on four cores and a longer disable bench, took 9,717, and the run of
 3450f39 on eight cores 10,202 (with two runs stopped in the solver); the
 benches' own CPU time varies by more than a tenth between runs on this
 machine. The budget stands on the pending list as ci_time.
@@ -158,7 +166,8 @@ which was made on the circuit before the shifters' keepers; since then
 bench at their binding points, and each was within its tolerance.
 
 What is not met or not built yet stands in signoff/pending, which `make
-test` prints: node_below_vss, block_area, ci_time and the items of the next steps
+test` prints: node_below_vss, block_area, ci_time, wide_space (a row for
+the sign-off tool) and the items of the next steps
 (trim register, 1.2 V leg, the model and datasheet of the trimmed circuit).
 
 ## 3 Set-up
