@@ -477,8 +477,8 @@ of the core's current is where Q1 leaves cut-off.
 Fix: every bench with an enable edge runs at a largest step of 10 ns, the
 model bench's judged cycle at 8 ns, the absent bench at 40 ns, and the
 disable bench, whose 50 ns stopped on vdd12 at fast_hot, 125 C, at 10 ns.
-Each of these steps ran through at every point of its bench; at another
-step the same point may stop (pending list, q1_step_stall). The step check
+Each of these steps ran through at every point of its bench in the
+clean-clone CI of 688132f; at another step the same point may stop (pending list, q1_step_stall). The step check
 (``make steps``) compares each against 2 ns.
 
 28 A wider input PMOS raised the thin-oxide overshoot
@@ -618,4 +618,6 @@ does not report it.
 
 Fix: the bar is 0.32 um wide, 0.23 um below the strap. ``make wide-space``
 checks M1.e, M1.f and Mn.e, Mn.f on Metal2 to Metal5 without shielding on
-all seven cells, as part of ``make test``, and finds no item.
+all seven cells, as part of ``make test``; in the clean-clone CI of
+688132f it found no item. The kit's deck, run with signoff's own options on
+a 20 um case of the same geometry, reports no item either.
